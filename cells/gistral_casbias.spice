@@ -17,7 +17,7 @@ xppc PC PC px VDD sky130_fd_pr__pfet_01v8 w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps
 xpnc NC PG VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=0.75 ad=34.8 as=34.8 pd=240.58 ps=240.58
 
 * NMOS stack, drop of the long device sets MN1 and MN2 drains
-* W/L 1/32 holds MN1's drain near 0.2 V, so MN2 keeps over 0.13 V across it above RT
+* W/L 1/32 holds MN1's drain near 0.2 V, which leaves MN2's drain at least 0.12 V above RT
 xnnc NC NC nx VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xnnb nx NC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
 

@@ -2,12 +2,13 @@
 
 .subckt gistral_startup VDD VSS NG PG PC
 
-* replica leg, a twentieth of a unit
-* under its own cascode, so it conducts only once PG and PC are both defined
+* replica leg
+* a twentieth of a unit, 13 nA at tt, under its own cascode so it conducts only once PG and PC are both defined
 xprep rp PG VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.75 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xprc sense PC rp VDD sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * replica current sensed by an NMOS diode, copied eightfold onto enable
+* W/L 1/4 stays in weak inversion at the replica current, and eight copies hold enable under 20 mV once the core runs
 xnsd sense sense VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xns1 enable sense VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xns2 enable sense VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -18,22 +19,46 @@ xns6 enable sense VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.5
 xns7 enable sense VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xns8 enable sense VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* enable pull-up, eight long PMOS in series with gates on VSS
-* about 70 nA at tt, so the core must reach near a third of its current to release
-xpu1 VDD VSS u1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpu2 u1 VSS u2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpu3 u2 VSS u3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpu4 u3 VSS u4 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpu5 u4 VSS u5 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpu6 u5 VSS u6 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpu7 u6 VSS u7 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpu8 u7 VSS enable VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* enable pull-up, eighteen long PMOS in series with gates on VSS
+* 40 nA at tt, so enable falls once the replica carries about a third of its final current. The stack
+* grows with VDD and cold while the core falls with cold and high R, so the release spreads from 15% at
+* ss, 70 C, 1.6 V, res low to 75% at ff, 0 C, 1.98 V, res high, and half at tt would not release there.
+* L 15 at W 0.42, because the L 20 bin has a negative pclm at ss and stops the simulator.
+xpu1 u1 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpu2 u2 VSS u1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpu3 u3 VSS u2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpu4 u4 VSS u3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpu5 u5 VSS u4 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpu6 u6 VSS u5 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpu7 u7 VSS u6 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpu8 u8 VSS u7 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpu9 u9 VSS u8 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpu10 u10 VSS u9 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpu11 u11 VSS u10 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpu12 u12 VSS u11 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpu13 u13 VSS u12 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpu14 u14 VSS u13 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpu15 u15 VSS u14 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpu16 u16 VSS u15 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpu17 u17 VSS u16 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpu18 enable VSS u17 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* enable kick on a fast supply ramp
+* The pull-up stack is a distributed RC of several microseconds, so this PMOS capacitor to VDD lifts enable
+* to about VDD minus one threshold while the supply rises. 64 um2 outweighs the gates that enable drives.
+xcap VDD enable VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * PG pull-down while enable is high
-* L 8 keeps it near 8 uA at tt and well over 2 uA at ss, 0 C, 1.6 V
-xnpull PG enable VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* W/L 0.84/8 sinks 2.5 uA at ss, 0 C, 1.6 V with enable only kicked to 1.05 V, and 10 uA once enable reaches VDD
+xpgpull PG enable VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* NG injection, a follower from VDD that lifts NG so casbias pulls PC down
-xninj VDD enable NG VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* PC pull-down while enable is high
+* Same size as the PG pull-down. PC carries about 3000 um2 of cascode gates, and the quarter-size sink
+* in casbias slews it by only tens of mV per microsecond from an injected NG, so PC is pulled directly.
+xpcpull PC enable VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* NG injection, a follower from VDD that wakes MN1, MN2 and the casbias sinks
+* W/L 0.42/8 gives about 2 uA at tt with NG at 0.5 V, enough to lift NG to a threshold
+xnginj VDD enable NG VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends gistral_startup

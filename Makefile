@@ -1,0 +1,44 @@
+# Gistral build and checks
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/gistral.toml
+
+.PHONY: sim test cells check-cells pytest signoff pending clean
+
+# Run the macro at typical and print its four currents
+sim:
+	@$(SIGNOFF) sim $(CONFIG) function --corner tt | tr ',' '\n' | grep -E 'iout[1-4]_na|iout_mean_na|iq_ua'
+
+# Regenerate the trim network
+cells:
+	$(PYTHON) cells/gen_trim.py > cells/gistral_trim.spice
+
+# Check that the committed trim network is what its generator writes
+check-cells:
+	@mkdir -p build
+	$(PYTHON) cells/gen_trim.py > build/gistral_trim.spice
+	cmp build/gistral_trim.spice cells/gistral_trim.spice
+
+pytest:
+	$(PYTHON) -m pytest -v tests
+
+signoff:
+	@mkdir -p build
+	$(SIGNOFF) run $(CONFIG) 2>&1 | tee build/signoff.log; exit $${PIPESTATUS[0]}
+
+pending:
+	@echo "== open items, signoff/pending"
+	@cat signoff/pending
+
+# Run what CI runs: build, sign-off, open items, unit tests
+test: SHELL := /bin/bash
+test: check-cells
+	@status=0; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory pending; \
+	$(MAKE) --no-print-directory pytest || status=1; \
+	exit $$status
+
+clean:
+	rm -rf build

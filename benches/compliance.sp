@@ -1,0 +1,105 @@
+* Gistral output compliance
+
+.include ../cells/gistral.spice
+
+* power the macro at the default code
+vdd vdd 0 {vdd}
+vss vss 0 0
+vt4 t4s 0 {vdd}
+vt3 t3s 0 0
+vt2 t2s 0 0
+vt1 t1s 0 0
+vt0 t0s 0 0
+rt4 t4s trim4 1k
+rt3 t3s trim3 1k
+rt2 t2s trim2 1k
+rt1 t1s trim1 1k
+rt0 t0s trim0 1k
+
+xdut vdd vss iout1 iout2 iout3 iout4 trim4 trim3 trim2 trim1 trim0 gistral
+
+* load each output with its next stage
+vs1 iout1 l1 0
+vs2 iout2 l2 0
+vs3 iout3 l3 0
+vs4 iout4 l4 0
+xl1 l1 l1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl2 l2 l2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl3 l3 l3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl4 l4 l4 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cl1 l1 vss 1p
+cl2 l2 vss 1p
+cl3 l3 vss 1p
+cl4 l4 vss 1p
+
+* attach a forcing source to each output
+* Each link stays at 1 TOhm, leaking under 2 pA, until its output is swept.
+vf1 f1 0 0
+vf2 f2 0 0
+vf3 f3 0 0
+vf4 f4 0 0
+rf1 f1 l1 1e12
+rf2 f2 l2 1e12
+rf3 f3 l3 1e12
+rf4 f4 l4 1e12
+
+* start the solver in the running state
+* The core also has a zero-current solution, so every sweep point is checked below.
+.nodeset v(xdut.ng)=0.43 v(xdut.pg)=1.1 v(xdut.pc)=0.8 v(xdut.nc)=0.68 v(xdut.rt)=0.064
+
+.control
+set num_threads=1
+
+* set the sweep from 0 V to VDD - 0.4 V in 40 steps
+op
+set keep = $curplot
+let vtop = v(vdd) - 0.4
+let vstep = vtop/40
+let iout_mean_na = (i(vs1) + i(vs2) + i(vs3) + i(vs4))/4*1e9
+let ilow = iout_mean_na
+let npoints_bad = 0
+let changes = vector(4)
+let index = 0
+set vtop = "$&vtop"
+set vstep = "$&vstep"
+
+* sweep each output in turn, keeping results in the operating-point plot
+foreach k 1 2 3 4
+  alter rf$k = 1m
+  dc vf$k 0 $vtop $vstep
+  alter rf$k = 1e12
+  let npoints = length(v(f$k))
+  if npoints ne 41
+    let {$keep}.npoints_bad = 1
+  end
+  let imean = (i(vs1) + i(vs2) + i(vs3) + i(vs4))/4*1e9
+  let ilow_sweep = vecmin(imean)
+  let ilow_before = {$keep}.ilow
+  if ilow_sweep < ilow_before
+    let {$keep}.ilow = ilow_sweep
+  end
+  let iout = i(vs$k)
+  let {$keep}.changes[{$keep}.index] = (vecmax(iout) - vecmin(iout))/iout[20]*100
+  let {$keep}.index = {$keep}.index + 1
+end
+setplot $keep
+let change_pct = vecmax(changes)
+let change_iout1_pct = changes[0]
+let change_iout2_pct = changes[1]
+let change_iout3_pct = changes[2]
+let change_iout4_pct = changes[3]
+
+* print nothing unless every point is in the running state
+if npoints_bad = 0 & ilow >= 125
+  print change_pct
+  print change_iout1_pct
+  print change_iout2_pct
+  print change_iout3_pct
+  print change_iout4_pct
+  print iout_mean_na
+else
+  echo "compliance: a sweep point is under 125 nA or missing, no figures printed"
+end
+.endc
+
+.end

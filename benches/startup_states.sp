@@ -1,0 +1,147 @@
+* Gistral start-up from forced PG and PC with the supply up
+
+.include ../cells/gistral.spice
+
+* set defaults for runs by hand
+.param extra_time = 0
+.csparam tstop = {250e-6+extra_time}
+
+* integrate with Gear, since trapezoidal ringing alternates the sense currents sample by sample
+.option method=gear
+
+* hold the supply up from the start
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* drive the trim pins of each macro at code 16 through 1 kOhm
+vt4 t4s 0 {vdd}
+vt0 t0s 0 0
+rla4 t4s la4 1k
+rla3 t0s la3 1k
+rla2 t0s la2 1k
+rla1 t0s la1 1k
+rla0 t0s la0 1k
+rha4 t4s ha4 1k
+rha3 t0s ha3 1k
+rha2 t0s ha2 1k
+rha1 t0s ha1 1k
+rha0 t0s ha0 1k
+
+* force PG and PC of one macro to 0 V and of the other to VDD
+xlow vdd vss lo1 lo2 lo3 lo4 la4 la3 la2 la1 la0 gistral
+xhigh vdd vss ho1 ho2 ho3 ho4 ha4 ha3 ha2 ha1 ha0 gistral
+.ic v(xlow.pg)=0 v(xlow.pc)=0 v(xhigh.pg)={vdd} v(xhigh.pc)={vdd}
+
+* load each output with its next stage, sensed by a 0 V source
+vsl1 lo1 ll1 0
+vsl2 lo2 ll2 0
+vsl3 lo3 ll3 0
+vsl4 lo4 ll4 0
+xll1 ll1 ll1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xll2 ll2 ll2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xll3 ll3 ll3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xll4 ll4 ll4 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cll1 ll1 vss 1p
+cll2 ll2 vss 1p
+cll3 ll3 vss 1p
+cll4 ll4 vss 1p
+vsh1 ho1 lh1 0
+vsh2 ho2 lh2 0
+vsh3 ho3 lh3 0
+vsh4 ho4 lh4 0
+xlh1 lh1 lh1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlh2 lh2 lh2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlh3 lh3 lh3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlh4 lh4 lh4 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+clh1 lh1 vss 1p
+clh2 lh2 vss 1p
+clh3 lh3 vss 1p
+clh4 lh4 vss 1p
+
+.control
+set num_threads=1
+
+* save only what the figures use
+save i(vsl1) i(vsl2) i(vsl3) i(vsl4) i(vsh1) i(vsh2) i(vsh3) i(vsh4)
+save @m.xlow.xstartup.xpgpull.msky130_fd_pr__nfet_01v8[id]
+save @m.xlow.xstartup.xpcpull.msky130_fd_pr__nfet_01v8[id]
+save @m.xlow.xstartup.xnginj.msky130_fd_pr__nfet_01v8[id]
+save @m.xhigh.xstartup.xpgpull.msky130_fd_pr__nfet_01v8[id]
+save @m.xhigh.xstartup.xpcpull.msky130_fd_pr__nfet_01v8[id]
+save @m.xhigh.xstartup.xnginj.msky130_fd_pr__nfet_01v8[id]
+
+* run from the operating point, which holds the .ic nodes, so t = 0 is the release of the forced state
+let stop = tstop
+tran 50n $&stop
+
+* set the averaging windows
+let index = vector(length(time))
+let last = length(time) - 1
+let tlast = stop - 20e-6
+let tprev = stop - 40e-6
+
+* judge the macro released from 0 V
+let imean = (i(vsl1) + i(vsl2) + i(vsl3) + i(vsl4))/4
+meas tran low_final avg imean from=$&tlast to=$&stop
+meas tran low_before avg imean from=$&tprev to=$&tlast
+let band = abs(imean - low_final) - 0.05*low_final
+let k = vecmax(index*(band gt 0))
+let t95 = time[last]
+if k < last
+  let t95 = time[k] + (time[k+1] - time[k])*band[k]/(band[k] - band[k+1])
+end
+let pgpull = @m.xlow.xstartup.xpgpull.msky130_fd_pr__nfet_01v8[id]
+let pcpull = @m.xlow.xstartup.xpcpull.msky130_fd_pr__nfet_01v8[id]
+let nginj = @m.xlow.xstartup.xnginj.msky130_fd_pr__nfet_01v8[id]
+let final_na = low_final*1e9
+let drift_pct = 100*(low_final - low_before)/low_final
+let pulldown_na = 1e9*pgpull[last]
+let pc_pulldown_na = 1e9*pcpull[last]
+let injection_na = 1e9*nginj[last]
+let good = 0
+let good = (time[last] ge 0.999*stop) and (k lt last) and (final_na ge 175) and (abs(drift_pct) le 0.5) and (abs(pulldown_na) lt 0.5) and (abs(pc_pulldown_na) lt 0.5) and (abs(injection_na) lt 0.5)
+if good
+  let t95_low_us = 1e6*t95
+  let final_low_na = final_na
+  print t95_low_us
+  print final_low_na
+else
+  echo "startup_states: state at 0 V refused, no figures printed"
+  echo "startup_states: final level $&final_na nA, drift $&drift_pct %, crossing sample $&k of $&last"
+  echo "startup_states: end currents $&pulldown_na nA on PG, $&pc_pulldown_na nA on PC, $&injection_na nA into NG"
+end
+
+* judge the macro released from VDD, with no vector of the first state left to stand in
+unlet imean band k t95 pgpull pcpull nginj final_na drift_pct pulldown_na pc_pulldown_na injection_na good
+let imean = (i(vsh1) + i(vsh2) + i(vsh3) + i(vsh4))/4
+meas tran high_final avg imean from=$&tlast to=$&stop
+meas tran high_before avg imean from=$&tprev to=$&tlast
+let band = abs(imean - high_final) - 0.05*high_final
+let k = vecmax(index*(band gt 0))
+let t95 = time[last]
+if k < last
+  let t95 = time[k] + (time[k+1] - time[k])*band[k]/(band[k] - band[k+1])
+end
+let pgpull = @m.xhigh.xstartup.xpgpull.msky130_fd_pr__nfet_01v8[id]
+let pcpull = @m.xhigh.xstartup.xpcpull.msky130_fd_pr__nfet_01v8[id]
+let nginj = @m.xhigh.xstartup.xnginj.msky130_fd_pr__nfet_01v8[id]
+let final_na = high_final*1e9
+let drift_pct = 100*(high_final - high_before)/high_final
+let pulldown_na = 1e9*pgpull[last]
+let pc_pulldown_na = 1e9*pcpull[last]
+let injection_na = 1e9*nginj[last]
+let good = 0
+let good = (time[last] ge 0.999*stop) and (k lt last) and (final_na ge 175) and (abs(drift_pct) le 0.5) and (abs(pulldown_na) lt 0.5) and (abs(pc_pulldown_na) lt 0.5) and (abs(injection_na) lt 0.5)
+if good
+  let t95_high_us = 1e6*t95
+  let final_high_na = final_na
+  print t95_high_us
+  print final_high_na
+else
+  echo "startup_states: state at VDD refused, no figures printed"
+  echo "startup_states: final level $&final_na nA, drift $&drift_pct %, crossing sample $&k of $&last"
+  echo "startup_states: end currents $&pulldown_na nA on PG, $&pc_pulldown_na nA on PC, $&injection_na nA into NG"
+end
+.endc
+
+.end

@@ -1,0 +1,65 @@
+* Gistral tracking: I*R/T from 0 to 70 C at the default trim code
+
+.include ../cells/gistral.spice
+
+* supply
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* trim pins, code 16, through 1 kOhm
+vt4 t4s 0 {vdd}
+vt3 t3s 0 0
+vt2 t2s 0 0
+vt1 t1s 0 0
+vt0 t0s 0 0
+rt4 t4s trim4 1k
+rt3 t3s trim3 1k
+rt2 t2s trim2 1k
+rt1 t1s trim1 1k
+rt0 t0s trim0 1k
+
+xdut vdd vss iout1 iout2 iout3 iout4 trim4 trim3 trim2 trim1 trim0 gistral
+
+* next-stage loads, sensed by 0 V sources
+vs1 iout1 l1 0
+vs2 iout2 l2 0
+vs3 iout3 l3 0
+vs4 iout4 l4 0
+xl1 l1 l1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl2 l2 l2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl3 l3 l3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl4 l4 l4 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cl1 l1 vss 1p
+cl2 l2 vss 1p
+cl3 l3 vss 1p
+cl4 l4 vss 1p
+
+* replica of the trim network on the same pins, read at 250 nA
+irep 0 rrep 250n
+xrep rrep vss trim4 trim3 trim2 trim1 trim0 gistral_trim
+
+* absolute temperature
+bt tk 0 v=temper+273.15
+
+* Start the sweep in the running state, because the zero state is also a solution of the operating point.
+.nodeset v(xdut.rt)=0.06 v(xdut.ng)=0.4 v(xdut.nc)=0.65 v(xdut.pg)={vdd-0.45} v(xdut.pc)={vdd-0.8}
+.nodeset v(xdut.xstartup.enable)=0
+
+.control
+set num_threads=1
+dc temp 0 70 1
+let imean = (i(vs1) + i(vs2) + i(vs3) + i(vs4))/4
+let irt = imean*v(rrep)/250e-9/v(tk)
+meas dc irt27 find irt at=27
+let dev = abs(irt/irt27 - 1)*100
+let irt_dev_pct = vecmax(dev)
+let iout_mean_min_na = vecmin(imean)*1e9
+if iout_mean_min_na >= 125
+  print irt_dev_pct
+  print iout_mean_min_na
+else
+  echo "tracking: output mean under 125 nA in the sweep, no figures printed"
+end
+.endc
+
+.end

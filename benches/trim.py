@@ -1,0 +1,196 @@
+#!/usr/bin/env python3
+"""Gistral trim testbench."""
+
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path[:0] = [str(ROOT / "python"), str(ROOT / "cells")]
+
+from gen_trim import segment_nodes  # noqa: E402
+from gistral.trim import DEFAULT_CODE, SEGMENT_UNITS, resistor_units, trim  # noqa: E402
+
+FLOOR_NA = 125.0
+ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|Timestep too small|"
+                   r"no such command|^Undefined parameter|Unable to open input file|failed!")
+VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
+
+
+class Refused(Exception):
+    pass
+
+
+def subcircuits(text):
+    """{name: the cells that it instantiates} of every subcircuit in a netlist."""
+    found = {}
+    for name, body in re.findall(r"(?ims)^\.subckt\s+(\S+)(.*?)^\.ends\b", text):
+        found[name.lower()] = {[word for word in line.split() if "=" not in word][-1].lower()
+                               for line in body.splitlines() if line[:1].lower() == "x"}
+    return found
+
+
+def macro_cells(folder, netlist):
+    """The top cell of cells/gistral.spice over the blocks that the netlist defines."""
+    defined = subcircuits(netlist.read_text())
+    if "gistral" in defined:
+        raise Refused("the netlist already defines the top cell gistral")
+    top = (ROOT / "cells" / "gistral.spice").read_text()
+    missing = sorted(cell for cell in subcircuits(top)["gistral"] if cell not in defined)
+    if missing:
+        raise Refused(f"the netlist lacks {', '.join(missing)}; list every block in the bench's cell key")
+    lines = [f".include {netlist}"]
+    lines += [line for line in top.splitlines() if not re.match(r"(?i)\.include\s", line)]
+    cells = folder / "macro.spice"
+    cells.write_text("\n".join(lines) + "\n")
+    return cells
+
+
+def pin_sources(code):
+    """Trim pin drive, a 1 kOhm source impedance on each pin, high pins rising with the supply."""
+    lines = []
+    for bit in reversed(range(len(SEGMENT_UNITS))):
+        level = "pwl(0 0 10u {vdd})" if code >> bit & 1 else "0"
+        lines += [f"vt{bit} t{bit}s 0 {level}", f"rt{bit} t{bit}s trim{bit} 1k"]
+    return lines
+
+
+def load(name, node):
+    """Next-stage load, an nfet_01v8 diode and 1 pF."""
+    return [f"xl{name} {node} {node} vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+            f"cl{name} {node} vss 1p"]
+
+
+def macro_deck(header, cells, code, tied):
+    """Power-up of the whole macro at one code. Tied outputs share one sense source."""
+    lines = [f"* Gistral trim, macro at code {code}", f".include {header}", f".include {cells}", "",
+             "vdd vdd 0 pwl(0 0 10u {vdd})", "vss vss 0 0", "", *pin_sources(code), ""]
+    if tied:
+        lines.append("xdut vdd vss tied tied tied tied trim4 trim3 trim2 trim1 trim0 gistral")
+        lines.append("vsense tied loads 0")
+        for index in range(1, 5):
+            lines += load(index, "loads")
+        sense = ["vsense"] * 4
+    else:
+        lines.append("xdut vdd vss iout1 iout2 iout3 iout4 trim4 trim3 trim2 trim1 trim0 gistral")
+        for index in range(1, 5):
+            lines += [f"vs{index} iout{index} l{index} 0", *load(index, f"l{index}")]
+        sense = [f"vs{index}" for index in range(1, 5)]
+    lines += ["", ".control", "set num_threads=1", "tran 20n 200u"]
+    for index, source in enumerate(sense, 1):
+        lines.append(f"meas tran i{index} avg i({source}) from=170u to=200u")
+    if tied:
+        lines.append("let mean_na = i1*1e9/4")
+    else:
+        lines.append("let mean_na = (i1 + i2 + i3 + i4)*1e9/4")
+    lines += ["print mean_na", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def switch_deck(header, netlist):
+    """Block run of the trim network: one copy with every segment in, and one with each switch alone on.
+
+    Every copy is fed the same current, scaled so that RT of the first copy sits
+    at 80 mV, the most that the core puts on it.
+    """
+    nodes = segment_nodes()
+    lines = ["* Gistral trim, switch on-resistance", f".include {header}", f".include {netlist}", "",
+             "vpin pin 0 {vdd}"]
+    copies = ["off", *range(len(SEGMENT_UNITS))]
+    for copy in copies:
+        gates = ["0" if copy == "off" or bit != copy else f"g{copy}" for bit in reversed(range(len(SEGMENT_UNITS)))]
+        lines.append(f"i{copy} 0 rt{copy} 250n")
+        if copy != "off":
+            lines.append(f"rg{copy} pin g{copy} 1k")
+        lines.append(f"x{copy} rt{copy} 0 {' '.join(gates)} gistral_trim")
+    lines += ["", ".control", "set num_threads=1", "op", "let itest = 250e-9*0.08/v(rtoff)", "set itest = $&itest"]
+    lines += [f"alter i{copy} dc = $itest" for copy in copies]
+    lines += ["op", "print v(rtoff)"]
+    for bit, count in enumerate(SEGMENT_UNITS):
+        top, bottom = nodes[bit], nodes[bit + 1]
+        off, on = (f"(v(x{copy}.{top})" + ("" if bottom == "VSS" else f" - v(x{copy}.{bottom})") + ")"
+                   for copy in ("off", bit))
+        lines.append(f"let ron{bit}_pct = 1/(1/{on} - 1/{off})/({off}/{count})*100")
+        lines.append(f"print ron{bit}_pct")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(folder, name, deck):
+    """Run one deck and return what it printed, or refuse on any ngspice error."""
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    with log.open("w") as out:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    found = [line.strip() for line in text.splitlines() if ERROR.search(line)]
+    if done.returncode or found:
+        raise Refused(f"ngspice failed in {name}: {found[0] if found else f'exit code {done.returncode}'}, see {log}")
+    return {key.lower(): float(value) for key, value in VALUE.findall(text)}
+
+
+def macro_mean(folder, header, cells, code, tied):
+    name = f"code{code}_{'tied' if tied else 'separate'}"
+    print(f"trim: macro at code {code}, outputs {'tied' if tied else 'separate'}")
+    values = simulate(folder, name, macro_deck(header, cells, code, tied))
+    if "mean_na" not in values:
+        raise Refused(f"{name} printed no output mean")
+    if values["mean_na"] < FLOOR_NA:
+        raise Refused(f"{name} gave an output mean of {values['mean_na']:.1f} nA, under {FLOOR_NA:g} nA, "
+                      "so the core is not in its running state")
+    return values["mean_na"]
+
+
+def main():
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
+    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+    print(f"trim: corner {os.environ.get('SIGNOFF_CORNER', '')}, {os.environ.get('SIGNOFF_VDD', '')} V, "
+          f"{os.environ.get('SIGNOFF_TEMP', '')} C")
+    cells = macro_cells(folder, netlist)
+
+    # Measure the default code as a tester does, outputs tied
+    default_na = macro_mean(folder, header, cells, DEFAULT_CODE, tied=True)
+    chosen = trim(default_na)
+    print(f"trim: mean at code {DEFAULT_CODE} is {default_na:.2f} nA, code {chosen.code} predicts "
+          f"{chosen.predicted_na:.2f} nA{'' if chosen.inside else ', outside the window'}")
+
+    # Measure the chosen code and the two ends of the range on separate loads
+    means = {}
+    for code in dict.fromkeys([chosen.code, DEFAULT_CODE, 0, 31]):
+        means[code] = macro_mean(folder, header, cells, code, tied=False)
+
+    # Check the switches of the trim network alone
+    if re.search(r"(?im)^\.subckt\s+gistral_trim\s", netlist.read_text()):
+        print("trim: trim network alone, switch on-resistance")
+        switches = simulate(folder, "switches", switch_deck(header, netlist))
+        missing = [bit for bit in range(len(SEGMENT_UNITS)) if f"ron{bit}_pct" not in switches]
+        if missing:
+            raise Refused(f"the switch run printed no on-resistance for TRIM{missing[0]}")
+        switch_pct = max(switches[f"ron{bit}_pct"] for bit in range(len(SEGMENT_UNITS)))
+    else:
+        print("trim: switch check not run, the netlist has no gistral_trim")
+        switch_pct = None
+
+    # Report
+    figures = {"iout_default_na": default_na, "code": chosen.code, "iout_predicted_na": chosen.predicted_na,
+               "iout_mean_na": means[chosen.code],
+               "trim_prediction_error_pct": (means[chosen.code] / chosen.predicted_na - 1) * 100}
+    for code in (0, 31):
+        count_ratio = resistor_units(DEFAULT_CODE) / resistor_units(code)
+        figures[f"ratio_error_code{code}_pct"] = (means[code] / means[DEFAULT_CODE] / count_ratio - 1) * 100
+    if switch_pct is not None:
+        figures["switch_ron_max_pct"] = switch_pct
+    for name, value in figures.items():
+        print(f"{name} = {value:g}" if name == "code" else f"{name} = {value:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Refused as error:
+        print(f"trim: no figures, {error}", file=sys.stderr)
+        sys.exit(1)
