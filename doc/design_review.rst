@@ -1,0 +1,92 @@
+Design review
+=============
+
+The plan was reviewed twice before design by reading the specification and the plan, with hand calculations and no simulation. The tables below list each finding with its failing case, the fix that is now in the design, and the run or test that covers it, with that run's result on the schematic netlists on 2026-12-25. Commands are given from the repository root.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 20 20 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run or test
+     - Result now
+   * - R1
+     - Without NMOS cascodes, MN2's drain is PG and moves 0.38 V with the supply while MN1's stays at VGS. DIBL alone moves the output 1.2 to 3.2% at tt, 0 and 27 C, code 16, against the 2% row.
+     - high
+     - NMOS cascodes on MN1 and MN2 from NC, with MN1's diode closed at its cascode's drain.
+     - ``signoff sim signoff/gistral.toml supply --corner C --at temp=T`` for every corner at 0, 27 and 70 C, printing MN1's and MN2's drain voltages at 1.6 and 1.98 V; row supply_sensitivity.
+     - Largest change 0.071% (ff_hot, 0 C). MN1's drain moves 1.3 to 1.6 mV and MN2's 3.2 to 3.5 mV over the sweep, and MN2 keeps at least 124 mV above RT.
+   * - R2
+     - A start-up that only injects into NG cannot slew PG, because R degenerates MN2. At ss_cold with a 1 µs ramp t95 comes to 63 to 86 µs.
+     - high
+     - The start-up senses a replica leg (PMOS on PG under a cascode on PC) and pulls PG down directly, at least 2.5 µA at ss, 0 C, 1.6 V during a fast ramp. It also pulls PC down directly and injects into NG, and releases at 36% of the final current at tt (15 to 75% across the specification's ranges).
+     - ``signoff sim signoff/gistral.toml startup --corner C --at ramp=R`` at every corner with both ramps, printing when PG and PC settle within 50 mV; ``startup_states`` from PG and PC at 0 V and at VDD.
+     - t95 at most 6.71 µs (ss_cold, 1 µs ramp); 0 with the 1 ms ramp, since the outputs are within 5% as the supply passes 1.6 V. From forced initial states, t95 is 1.2 to 14.3 µs (worst ff_hot from 0 V).
+   * - R3
+     - The ideal law UT·ln 8 sizes R(16) near 215 kΩ, which gives about 300 nA at tt, and count ratios alone mispredict the trimmed current by 0.6 to 1.3%.
+     - medium
+     - R(16) set from a tt operating point of the first-cut core (68 units of 3.73 kΩ), MN1 near inversion coefficient 0.02.
+     - ``signoff sim signoff/gistral.toml function --corner tt`` prints V(RT) against UT·ln 8; the trim bench prints I(code)/I(16) against the count ratio at codes 0 and 31 at every corner.
+     - V(RT) is 64.1 mV against 53.8 mV (ratio 1.19) at tt. The ratio error is −0.65% at code 0 and +0.77% at code 31 at tt, the same within 0.02% at the other corners. The fitted K_eff correction is not built yet.
+   * - R4
+     - A startup bench that takes t95 against its own last sample, accepts a 125 nA floor or ignores a start-up that never releases passes a stuck or slow start.
+     - medium
+     - The 1.6 V instant is computed as ramp·1.6/vdd, the run goes to 250 µs past it, and the final level is the mean of the last 20 µs, flat within 0.5% of the 20 µs before and at least 175 nA. t95 is the last exit from ±5%. No value is printed while any start-up pull-down or injection carries 0.5 nA or more.
+     - ``signoff sim signoff/gistral.toml startup --corner tt --at ramp=R,extra_time=1e-4`` for both ramps. A start-up that never releases is refused by the bench, but the planted fault for it is not written yet.
+     - t95 was 5.2374 µs (1 µs ramp) and 0 (1 ms ramp) both with and without 100 µs more run. A never-starting and a never-releasing start-up were both refused in scratch runs.
+   * - R5
+     - ``trim_code(0.25)``, ``trim_code(2.5e-7)``, ``trim_code(250000)`` and ``trim_code(True)`` return code 0 or 31, which a tester could burn into a part.
+     - medium
+     - The routine raises on bool, non-real, non-finite and non-positive values and on any current outside 100 to 600 nA. A plausible current that no code centres returns the nearest code and is reported as a miss.
+     - ``tests/test_trim.py``.
+     - All 38 tests pass, the four unit slips among them.
+   * - R6
+     - The noise deck with the output on its nfet diode load would measure the load's flicker noise (about 0.09% of 250 nA) rather than the macro's (about 0.04%).
+     - medium
+     - The noise deck must hold the output at the load's DC voltage through a 0 V sense source.
+     - Model bench ``.noise`` deck at tt with and without the load.
+     - Not built yet, listed in ``signoff/pending``.
+   * - R7
+     - A PMOS unit of W/L 15 reads gm/ID near 18 to 19 /V at 250 nA, well out of weak inversion.
+     - medium
+     - The unit is W 480 µm, L 0.75 µm (W/L 640, W·L 360 µm²), drawn as two halves.
+     - ``signoff sim signoff/gistral.toml function --corner tt`` prints gm/ID of a unit copy at the leg current and at a hundredth of it.
+     - 24.4 /V against 29.6 /V, a ratio of 0.83 at tt (0.78 at ss_cold, 0.87 at ff_hot).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 20 20 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run or test
+     - Result now
+   * - C1
+     - The trim routine's input was not defined. A part whose IOUT1 sits 2.7% above the mean of four, trimmed from IOUT1 alone, can leave the mean at 241.2 nA, while the trimmed_mean row runs without mismatch and passes either way.
+     - medium
+     - The routine's argument is the mean of the four outputs at code 16, 1.8 V and 27 C, measured with the four tied together and divided by four. The trim bench measures it so.
+     - Row trimmed_mean_mismatch: ``signoff sim signoff/gistral.toml trim --corner tt --samples 10``.
+     - All ten trimmed means between 249.23 and 251.76 nA. The population model is not built yet, and its pending entry carries the same definition.
+   * - C2
+     - MN1's diode, MN2's gate and leg A's output all join at NG inside the core, so a loop opened at NG only separates casbias and start-up, and the stability row would pass whatever the core's loop gain.
+     - medium
+     - MN2's gate has its own port NG2 on the core, tied to NG in the top cell. The loop bench opens only NG2 and loads NG with a copy of MN2's gates biased as MN2 is.
+     - ``signoff sim signoff/gistral.toml loop --corner C``; rows stability and loop_gain_dc.
+     - Peak −9.47 dB at every corner, DC gain 0.336 against 1/(1 + ln 8) = 0.325.
+   * - C3
+     - Six whole PMOS units in one row cannot share a centroid, so a gradient of 0.15 mV per pitch puts about 2% between the outer outputs, which no DRC, LVS, extraction or mismatch run shows.
+     - medium
+     - Every PMOS unit and cascode is two half-width instances in the schematic now. The layout will place them in mirrored order 1 2 A B 3 4 4 3 B A 2 1.
+     - The layout of ``gistral_core``.
+     - Schematic done. The layout is not drawn yet, and its pending entry carries the placement order.

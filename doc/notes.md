@@ -17,3 +17,27 @@ The first start-up compared the replica leg against a small MN1 copy on a high-i
 ## Function testbench pitfalls
 
 ngspice's `min()` takes a single vector, and an `op` run after a transient leaves the transient's vectors behind in another plot. The testbench now finds the smallest output with plain comparisons and carries values into the gm/ID operating points as control variables. A port of `gistral_core` takes the name of the top's net, so V(RT) is read as `v(xdut.rt)`.
+
+## Trim switches too resistive
+
+At W 15 µm and L 0.15 µm each trim switch was 1.37% of a resistor unit at tt, 1.41% at ss_cold and 1.63% at ff_hot, over the 1% that lets the trim routine work from count ratios. ff_hot is the worst case because hot mobility is lower and the low resistor corner makes the unit smaller. The switches are now 40 µm wide, 0.51 to 0.61% of a unit, and their leakage at ff, 70 C stays under 0.003% of the network current.
+
+## Start-up pull-up outside the model's valid range
+
+The first pull-up stack used W 0.42 µm, L 20 µm devices, whose bin has a negative pclm at ss, so ngspice stopped every ss_cold run. The stack is now built from L 15 µm devices, which are valid at tt, ss, ff, sf and fs at 0 and 70 C.
+
+## Start-up partly on at low temperature and high supply
+
+With eight pull-up devices, the pull-up current at 0 C and 1.98 V exceeded eight times the replica current, so `enable` climbed to 0.5 V and the PG pull-down and NG injection added about 2% to the output. The supply testbench read 1.93% at tt and 2.44% at ss_cold at 0 C. Because the pull-up grows with VDD and cold while the core current falls with cold and high resistance, a release at half of the final current at tt reached 98% at ff, 0 C, 1.98 V, res high. The stack is now eighteen devices, the release sits at 36% at tt and ranges from 15 to 75% across the specification's ranges, and the supply change is under 0.08% everywhere.
+
+## PC too slow when started through NG alone
+
+PC carries about 3000 µm² of cascode gates, and the quarter-size sink in casbias slewed it by about 30 mV/µs once NG was lifted. At ss_cold with a 1 µs ramp PG was pulled to 0 V long before PC let any leg conduct, and t95 was 40 µs. The start-up now pulls PC down directly with a device of the PG pull-down's size, and t95 is 6.7 µs there.
+
+## Enable late on a fast ramp
+
+The long pull-up stack is a distributed RC, so `enable` stayed near 60 mV for 4 to 5 µs after a 1 µs ramp and the pull-downs started late. A W 8 µm, L 8 µm PMOS capacitor from VDD now lifts `enable` to about one threshold below VDD while the supply rises.
+
+## Start-up testbench pitfalls
+
+Under trapezoidal integration the sense currents alternated sample by sample between 456 and 50 nA around a 253 nA mean, which broke a sample-by-sample t95, so both start-up decks use Gear integration. An aborted run could still print a t95 of 0, and a `meas` on a missing device vector returns 0 rather than failing. Every refusal test is now one expression that must come out true, the end currents are read with `let`, and the run must reach its stop time.
