@@ -1,5 +1,6 @@
 # Gistral build and checks
 
+SHELL := /bin/bash
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/gistral.toml
@@ -32,7 +33,6 @@ pending:
 	@cat signoff/pending
 
 # Run what CI runs: build, sign-off, open items, unit tests
-test: SHELL := /bin/bash
 test: check-cells
 	@status=0; \
 	$(MAKE) --no-print-directory signoff || status=1; \
