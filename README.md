@@ -63,7 +63,7 @@ Two commands do all the set-up:
 | `make sim` | runs the macro at typical and prints its four output currents and the quiescent current |
 | `make test` | what CI runs: checks the generated trim netlist, runs `signoff run signoff/gistral.toml`, prints `signoff/pending` and runs the pytest tests |
 
-A whole `signoff run` took 36 s of wall time (4 min 11 s of CPU) on 8 cores on 2026-12-25.
+A whole `signoff run` took 87 s of wall time on 8 cores, measured in a CI run of `.ci/run` in a clean clone on 2026-12-25, well inside the 20 minutes allowed.
 
 ## Files
 
