@@ -5,7 +5,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/gistral.toml
 
-.PHONY: sim test cells check-cells pytest signoff pending clean
+.PHONY: sim test cells pytest signoff pending clean
 
 # Run the macro at typical and print its four currents
 sim:
@@ -14,12 +14,6 @@ sim:
 # Regenerate the trim network
 cells:
 	$(PYTHON) cells/gen_trim.py > cells/gistral_trim.spice
-
-# Check that the committed trim network is what its generator writes
-check-cells:
-	@mkdir -p build
-	$(PYTHON) cells/gen_trim.py > build/gistral_trim.spice
-	cmp build/gistral_trim.spice cells/gistral_trim.spice
 
 pytest:
 	$(PYTHON) -m pytest -v tests
@@ -32,8 +26,8 @@ pending:
 	@echo "== open items, signoff/pending"
 	@cat signoff/pending
 
-# Run what CI runs: build, sign-off, open items, unit tests
-test: check-cells
+# Run what CI runs: sign-off, open items, unit tests with the generated-netlist check
+test:
 	@status=0; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; \

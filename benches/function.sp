@@ -1,6 +1,7 @@
 * Gistral function: power-up at the default trim code
 
 .include ../cells/gistral.spice
+.include next_stage.spice
 
 * supply ramp
 vdd vdd 0 pwl(0 0 10u {vdd})
@@ -25,14 +26,10 @@ vs1 iout1 l1 0
 vs2 iout2 l2 0
 vs3 iout3 l3 0
 vs4 iout4 l4 0
-xl1 l1 l1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xl2 l2 l2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xl3 l3 l3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xl4 l4 l4 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cl1 l1 vss 1p
-cl2 l2 vss 1p
-cl3 l3 vss 1p
-cl4 l4 vss 1p
+xl1 l1 vss next_stage
+xl2 l2 vss next_stage
+xl3 l3 vss next_stage
+xl4 l4 vss next_stage
 
 * PMOS unit copy for gm/ID, two halves as in every leg
 vgm gmsrc 0 {vdd}

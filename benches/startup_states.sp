@@ -1,6 +1,7 @@
 * Gistral start-up from forced PG and PC with the supply up
 
 .include ../cells/gistral.spice
+.include next_stage.spice
 
 * set defaults for runs by hand
 .param extra_time = 0
@@ -37,26 +38,18 @@ vsl1 lo1 ll1 0
 vsl2 lo2 ll2 0
 vsl3 lo3 ll3 0
 vsl4 lo4 ll4 0
-xll1 ll1 ll1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xll2 ll2 ll2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xll3 ll3 ll3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xll4 ll4 ll4 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cll1 ll1 vss 1p
-cll2 ll2 vss 1p
-cll3 ll3 vss 1p
-cll4 ll4 vss 1p
+xll1 ll1 vss next_stage
+xll2 ll2 vss next_stage
+xll3 ll3 vss next_stage
+xll4 ll4 vss next_stage
 vsh1 ho1 lh1 0
 vsh2 ho2 lh2 0
 vsh3 ho3 lh3 0
 vsh4 ho4 lh4 0
-xlh1 lh1 lh1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlh2 lh2 lh2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlh3 lh3 lh3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlh4 lh4 lh4 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-clh1 lh1 vss 1p
-clh2 lh2 vss 1p
-clh3 lh3 vss 1p
-clh4 lh4 vss 1p
+xlh1 lh1 vss next_stage
+xlh2 lh2 vss next_stage
+xlh3 lh3 vss next_stage
+xlh4 lh4 vss next_stage
 
 .control
 set num_threads=1

@@ -58,14 +58,14 @@ def pin_sources(code):
 
 
 def load(name, node):
-    """Next-stage load, an nfet_01v8 diode and 1 pF."""
-    return [f"xl{name} {node} {node} vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-            f"cl{name} {node} vss 1p"]
+    """Next-stage load of one output."""
+    return [f"xl{name} {node} vss next_stage"]
 
 
 def macro_deck(header, cells, code, tied):
     """Power-up of the whole macro at one code. Tied outputs share one sense source."""
-    lines = [f"* Gistral trim, macro at code {code}", f".include {header}", f".include {cells}", "",
+    lines = [f"* Gistral trim, macro at code {code}", f".include {header}", f".include {cells}",
+             f".include {ROOT / 'benches' / 'next_stage.spice'}", "",
              "vdd vdd 0 pwl(0 0 10u {vdd})", "vss vss 0 0", "", *pin_sources(code), ""]
     if tied:
         lines.append("xdut vdd vss tied tied tied tied trim4 trim3 trim2 trim1 trim0 gistral")

@@ -132,7 +132,8 @@ def test_range_ends_are_accepted():
 
 
 def test_numpy_scalar_is_accepted():
-    numpy = pytest.importorskip("numpy")
+    import numpy
+
     assert trim_code(numpy.float64(250.0)) == 16
 
 

@@ -61,7 +61,7 @@ Two commands do all the set-up:
 | Command | What it does |
 |---|---|
 | `make sim` | runs the macro at typical and prints its four output currents and the quiescent current |
-| `make test` | what CI runs: checks the generated trim netlist, runs `signoff run signoff/gistral.toml`, prints `signoff/pending` and runs the pytest tests |
+| `make test` | what CI runs: runs `signoff run signoff/gistral.toml`, prints `signoff/pending` and runs the pytest tests, which also check that the committed trim netlist is what its generator writes |
 
 A whole `signoff run` took 87 s of wall time on 8 cores, measured in a CI run of `.ci/run` in a clean clone on 2026-12-25, well inside the 20 minutes allowed.
 
