@@ -39,7 +39,7 @@ First review
      - medium
      - The 1.6 V instant is computed as ramp·1.6/vdd, the run goes to 250 µs past it, and the final level is the mean of the last 20 µs, flat within 0.5% of the 20 µs before and at least 175 nA. t95 is the last exit from ±5%. No value is printed while any start-up pull-down or injection carries 0.5 nA or more.
      - ``signoff sim signoff/gistral.toml startup --corner tt --at ramp=R,extra_time=1e-4`` for both ramps. A start-up that never releases is refused by the bench, but the planted fault for it is not written yet.
-     - t95 was 5.2374 µs (1 µs ramp) and 0 (1 ms ramp) both with and without 100 µs more run. A never-starting and a never-releasing start-up were both refused in scratch runs.
+     - t95 was 5.2374 µs (1 µs ramp) and 0 (1 ms ramp) both with and without 100 µs more run. A never-starting and a never-releasing start-up were both refused at tt in scratch copies of the start-up, which are not kept in the project.
    * - R5
      - ``trim_code(0.25)``, ``trim_code(2.5e-7)``, ``trim_code(250000)`` and ``trim_code(True)`` return code 0 or 31, which a tester could burn into a part.
      - medium

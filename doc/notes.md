@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a design failure met while building the macro, with its cause and the fix that is now in the netlists or testbenches.
+Each entry is a design failure met while building the macro, with its cause and the fix that is now in the netlists or testbenches. All figures are from the schematic. Where no testbench is named, a figure comes from a scratch deck run while designing, which is not kept in the project.
 
 ## PMOS unit out of weak inversion
 
@@ -16,7 +16,7 @@ The first start-up compared the replica leg against a small MN1 copy on a high-i
 
 ## Function testbench pitfalls
 
-ngspice's `min()` takes a single vector, and an `op` run after a transient leaves the transient's vectors behind in another plot. The testbench now finds the smallest output with plain comparisons and carries values into the gm/ID operating points as control variables. A port of `gistral_core` takes the name of the top's net, so V(RT) is read as `v(xdut.rt)`.
+ngspice's `min()` takes a single vector, and an `op` run after a transient leaves the transient's vectors behind in another plot. The testbench now finds the smallest output with plain comparisons and carries values into the gm/ID operating points as control variables. Two more traps showed up in the other testbenches: a `<` inside `let` is read as a file redirect (use `lt`), and a plot-qualified vector name inside an `if` condition fails without a message. A port of `gistral_core` takes the name of the top's net, so V(RT) is read as `v(xdut.rt)`.
 
 ## Trim switches too resistive
 
