@@ -11,9 +11,10 @@ CONFIG := signoff/gistral.toml
 sim:
 	@$(SIGNOFF) sim $(CONFIG) function --corner tt | tr ',' '\n' | grep -E 'iout[1-4]_na|iout_mean_na|iq_ua'
 
-# Regenerate the trim network
+# Regenerate the trim network and its replica for testbenches
 cells:
-	$(PYTHON) cells/gen_trim.py > cells/gistral_trim.spice
+	$(PYTHON) cells/gen_trim.py gistral_trim > cells/gistral_trim.spice
+	$(PYTHON) cells/gen_trim.py gistral_trim_replica > cells/gistral_trim_replica.spice
 
 pytest:
 	$(PYTHON) -m pytest -v tests

@@ -2,6 +2,7 @@
 
 .include ../cells/gistral.spice
 .include next_stage.spice
+.include ../cells/gistral_trim_replica.spice
 
 * power the macro at the default code
 vdd vdd 0 {vdd}
@@ -64,7 +65,7 @@ xrn2e n2replica ng rtreplica vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.
 xrn2f n2replica ng rtreplica vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xrn2g n2replica ng rtreplica vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xrn2h n2replica ng rtreplica vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xrtrim rtreplica vss trim4 trim3 trim2 trim1 trim0 gistral_trim
+xrtrim rtreplica vss trim4 trim3 trim2 trim1 trim0 gistral_trim_replica
 crtreplica rtreplica vss 20f
 
 * start the solver in the running state

@@ -2,6 +2,7 @@
 
 .include ../cells/gistral.spice
 .include next_stage.spice
+.include ../cells/gistral_trim_replica.spice
 
 * supply
 vdd vdd 0 {vdd}
@@ -33,7 +34,7 @@ xl4 l4 vss next_stage
 
 * replica of the trim network on the same pins, read at 250 nA
 irep 0 rrep 250n
-xrep rrep vss trim4 trim3 trim2 trim1 trim0 gistral_trim
+xrep rrep vss trim4 trim3 trim2 trim1 trim0 gistral_trim_replica
 
 * absolute temperature
 bt tk 0 v=temper+273.15

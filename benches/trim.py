@@ -89,14 +89,15 @@ def macro_deck(header, cells, code, tied):
     return "\n".join(lines) + "\n"
 
 
-def switch_deck(header, netlist):
+def switch_deck(header):
     """Block run of the trim network: one copy with every segment in, and one with each switch alone on.
 
     Every copy is fed the same current, scaled so that RT of the first copy sits
     at 80 mV, the most that the core puts on it.
     """
     nodes = segment_nodes()
-    lines = ["* Gistral trim, switch on-resistance", f".include {header}", f".include {netlist}", "",
+    replica = ROOT / "cells" / "gistral_trim_replica.spice"
+    lines = ["* Gistral trim, switch on-resistance", f".include {header}", f".include {replica}", "",
              "vpin pin 0 {vdd}"]
     copies = ["off", *range(len(SEGMENT_UNITS))]
     for copy in copies:
@@ -104,7 +105,7 @@ def switch_deck(header, netlist):
         lines.append(f"i{copy} 0 rt{copy} 250n")
         if copy != "off":
             lines.append(f"rg{copy} pin g{copy} 1k")
-        lines.append(f"x{copy} rt{copy} 0 {' '.join(gates)} gistral_trim")
+        lines.append(f"x{copy} rt{copy} 0 {' '.join(gates)} gistral_trim_replica")
     lines += ["", ".control", "set num_threads=1", "op", "let itest = 250e-9*0.08/v(rtoff)", "set itest = $&itest"]
     lines += [f"alter i{copy} dc = $itest" for copy in copies]
     lines += ["op", "print v(rtoff)"]
@@ -163,17 +164,13 @@ def main():
     for code in dict.fromkeys([chosen.code, DEFAULT_CODE, 0, 31]):
         means[code] = macro_mean(folder, header, cells, code, tied=False)
 
-    # Check the switches of the trim network alone
-    if re.search(r"(?im)^\.subckt\s+gistral_trim\s", netlist.read_text()):
-        print("trim: trim network alone, switch on-resistance")
-        switches = simulate(folder, "switches", switch_deck(header, netlist))
-        missing = [bit for bit in range(len(SEGMENT_UNITS)) if f"ron{bit}_pct" not in switches]
-        if missing:
-            raise Refused(f"the switch run printed no on-resistance for TRIM{missing[0]}")
-        switch_pct = max(switches[f"ron{bit}_pct"] for bit in range(len(SEGMENT_UNITS)))
-    else:
-        print("trim: switch check not run, the netlist has no gistral_trim")
-        switch_pct = None
+    # Check the switches on the replica of the trim network
+    print("trim: trim network replica alone, switch on-resistance")
+    switches = simulate(folder, "switches", switch_deck(header))
+    missing = [bit for bit in range(len(SEGMENT_UNITS)) if f"ron{bit}_pct" not in switches]
+    if missing:
+        raise Refused(f"the switch run printed no on-resistance for TRIM{missing[0]}")
+    switch_pct = max(switches[f"ron{bit}_pct"] for bit in range(len(SEGMENT_UNITS)))
 
     # Report
     figures = {"iout_default_na": default_na, "code": chosen.code, "iout_predicted_na": chosen.predicted_na,
@@ -182,8 +179,7 @@ def main():
     for code in (0, 31):
         count_ratio = resistor_units(DEFAULT_CODE) / resistor_units(code)
         figures[f"ratio_error_code{code}_pct"] = (means[code] / means[DEFAULT_CODE] / count_ratio - 1) * 100
-    if switch_pct is not None:
-        figures["switch_ron_max_pct"] = switch_pct
+    figures["switch_ron_max_pct"] = switch_pct
     for name, value in figures.items():
         print(f"{name} = {value:g}" if name == "code" else f"{name} = {value:.4f}")
 

@@ -137,12 +137,13 @@ def test_numpy_scalar_is_accepted():
     assert trim_code(numpy.float64(250.0)) == 16
 
 
-# Check the generated network
-def test_netlist_is_what_the_generator_writes():
-    written = subprocess.run([sys.executable, str(ROOT / "cells" / "gen_trim.py")], capture_output=True, text=True,
-                             check=True).stdout
-    print("cells/gistral_trim.spice against cells/gen_trim.py")
-    assert (ROOT / "cells" / "gistral_trim.spice").read_text() == written
+# Check the generated network and its replica
+@pytest.mark.parametrize("name", ["gistral_trim", "gistral_trim_replica"])
+def test_netlist_is_what_the_generator_writes(name):
+    written = subprocess.run([sys.executable, str(ROOT / "cells" / "gen_trim.py"), name], capture_output=True,
+                             text=True, check=True).stdout
+    print(f"cells/{name}.spice against cells/gen_trim.py {name}")
+    assert (ROOT / "cells" / f"{name}.spice").read_text() == written
 
 
 def test_netlist_counts_match_the_routine():
