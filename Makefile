@@ -4,8 +4,12 @@ SHELL := /bin/bash
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/gistral.toml
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CROSSINGS := ss_1v60_0c_high,ss_1v60_70c_low,ss_1v98_0c_low,ff_1v60_70c_low,ff_1v98_0c_high,sf_1v60_0c_high,fs_1v98_70c_low,fs_1v60_0c_high
+CROSSING_BENCHES := function trim tracking supply compliance startup startup_states loop
 
-.PHONY: sim test cells pytest signoff pending clean
+.PHONY: sim test cells layout extract check-layout picture crossings pytest signoff pending clean
 
 # Run the macro at typical and print its four currents
 sim:
@@ -16,12 +20,38 @@ cells:
 	$(PYTHON) cells/gen_trim.py gistral_trim > cells/gistral_trim.spice
 	$(PYTHON) cells/gen_trim.py gistral_trim_replica > cells/gistral_trim_replica.spice
 
+# Draw the core
+layout:
+	$(PYTHON) layout/gistral_core.py build/layout/gistral_core.gds
+
+# Extract the drawn core and count its resistor strips
+extract: layout
+	$(SIGNOFF) extract signoff/gistral_core.toml gistral_core
+
+check-layout: extract
+	$(PYTHON) -m pytest -v tests/test_layout.py
+
+# Draw the layout picture for the documents
+picture: layout
+	$(PYTHON) doc/layout_picture.py build/layout/gistral_core.gds doc/gistral_core_layout.png
+
+# Run every block's benches once at the crossings of the specification's ranges, outside CI
+crossings: layout
+	@mkdir -p build
+	$(SIGNOFF) sim crossings/gistral.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) 2>&1 | tee build/crossings.log; exit $${PIPESTATUS[0]}
+	$(PYTHON) crossings/report.py build/signoff/gistral.sim.function/spec crossings/gistral.toml > doc/crossings.md
+
 pytest:
 	$(PYTHON) -m pytest -v tests
 
-signoff:
+# Run sign-off on every configuration
+signoff: layout
 	@mkdir -p build
-	$(SIGNOFF) run $(CONFIG) 2>&1 | tee build/signoff.log; exit $${PIPESTATUS[0]}
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  $(SIGNOFF) run $$config 2>&1 | tee build/signoff.$$name.log; \
+	  [ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
+	done; exit $$status
 
 pending:
 	@echo "== open items, signoff/pending"
