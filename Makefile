@@ -38,7 +38,7 @@ picture: layout
 # Run every block's benches once at the crossings of the specification's ranges, outside CI
 crossings: layout
 	@mkdir -p build
-	$(SIGNOFF) sim crossings/gistral.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) 2>&1 | tee build/crossings.log; exit $${PIPESTATUS[0]}
+	$(SIGNOFF) sim crossings/gistral.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 $(CROSSING_NETLIST) 2>&1 | tee build/crossings.log; exit $${PIPESTATUS[0]}
 	$(PYTHON) crossings/report.py build/signoff/gistral.sim.function/spec crossings/gistral.toml > doc/crossings.md
 
 pytest:

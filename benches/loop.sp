@@ -23,16 +23,15 @@ xcore vdd vss ng ng2 pg pc nc rt trim4 trim3 trim2 trim1 trim0 iout1 iout2 iout3
 xcasbias vdd vss ng pg pc nc gistral_casbias
 xstartup vdd vss ng pg pc gistral_startup
 
-* add the macro's estimated wire loads
-cpg pg vss 50f
-cpc pc vss 50f
-cng ng vss 30f
-cnc nc vss 30f
-crt rt vss 20f
-cio1 iout1 vss 15f
-cio2 iout2 vss 15f
-cio3 iout3 vss 15f
-cio4 iout4 vss 15f
+* add the macro's estimated top-level wires, as the top cell does
+cpg pg vss 10f
+cpc pc vss 10f
+cng ng vss 10f
+cnc nc vss 10f
+cio1 iout1 vss 10f
+cio2 iout2 vss 10f
+cio3 iout3 vss 10f
+cio4 iout4 vss 10f
 
 * load each output with its next stage
 vs1 iout1 l1 0
@@ -66,7 +65,9 @@ xrn2f n2replica ng rtreplica vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.
 xrn2g n2replica ng rtreplica vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xrn2h n2replica ng rtreplica vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xrtrim rtreplica vss trim4 trim3 trim2 trim1 trim0 gistral_trim_replica
-crtreplica rtreplica vss 20f
+* give the copy's source RT's extracted wire loads, to VSS and to NG2's wire beside it
+crtreplica rtreplica vss 38f
+crtcouple rtreplica ng 43f
 
 * start the solver in the running state
 * The core also has a zero-current solution, so the result is checked below.
@@ -85,7 +86,7 @@ alter vreplica dc = $pg_dc
 
 * check the operating point that the sweep will use
 op
-let n2_dc_mv = v(xcore.xref.n2)*1e3
+let n2_dc_mv = v(xcore.xref_n2)*1e3
 let n2_copy_mv = v(n2replica)*1e3
 let rt_dc_mv = v(rt)*1e3
 let rt_copy_mv = v(rtreplica)*1e3

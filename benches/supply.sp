@@ -65,12 +65,12 @@ foreach sense vs1 vs2 vs3 vs4
 end
 
 * read the MN1 and MN2 drains at both ends
-let vd_mn1_1v6_mv = v(xdut.xcore.xref.n1)[0]*1e3
-let vd_mn1_1v98_mv = v(xdut.xcore.xref.n1)[last]*1e3
-let vd_mn2_1v6_mv = v(xdut.xcore.xref.n2)[0]*1e3
-let vd_mn2_1v98_mv = v(xdut.xcore.xref.n2)[last]*1e3
-let vds_mn2_1v6_mv = (v(xdut.xcore.xref.n2)[0] - v(xdut.rt)[0])*1e3
-let vds_mn2_1v98_mv = (v(xdut.xcore.xref.n2)[last] - v(xdut.rt)[last])*1e3
+let vd_mn1_1v6_mv = v(xdut.xcore.xref_n1)[0]*1e3
+let vd_mn1_1v98_mv = v(xdut.xcore.xref_n1)[last]*1e3
+let vd_mn2_1v6_mv = v(xdut.xcore.xref_n2)[0]*1e3
+let vd_mn2_1v98_mv = v(xdut.xcore.xref_n2)[last]*1e3
+let vds_mn2_1v6_mv = (v(xdut.xcore.xref_n2)[0] - v(xdut.rt)[0])*1e3
+let vds_mn2_1v98_mv = (v(xdut.xcore.xref_n2)[last] - v(xdut.rt)[last])*1e3
 let iout_mean_na = imean[mid]*1e9
 let ends_ok = abs(v(vdd)[0] - 1.6) lt 1e-3 and abs(v(vdd)[last] - 1.98) lt 1e-3
 

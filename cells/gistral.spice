@@ -12,18 +12,17 @@ xcore VDD VSS NG NG PG PC NC RT TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IOUT1 IOUT2 IOUT3 
 xcasbias VDD VSS NG PG PC NC gistral_casbias
 xstartup VDD VSS NG PG PC gistral_startup
 
-* estimated wire loads until the core is drawn
-* PG and PC run along both PMOS rows, about 400 um of metal 1 and 2 at 0.1 fF/um with via and fringe
-cpg PG VSS 50f
-cpc PC VSS 50f
-* NG and NC cross the NMOS array and reach casbias and start-up, about 250 um
-cng NG VSS 30f
-cnc NC VSS 30f
-* RT spans the resistor array, about 150 um
-crt RT VSS 20f
-* each output leaves the macro edge, about 100 um to its pin
-cio1 IOUT1 VSS 15f
-cio2 IOUT2 VSS 15f
-cio3 IOUT3 VSS 15f
-cio4 IOUT4 VSS 15f
+* estimated top-level wires, since casbias and start-up are not drawn
+* The core's own wiring comes from its extracted netlist.
+* PG, PC, NG and NC leave the core's right edge for casbias and start-up placed beside it, about 100 um
+* of metal 2 and 3 each at 0.1 fF/um
+cpg PG VSS 10f
+cpc PC VSS 10f
+cng NG VSS 10f
+cnc NC VSS 10f
+* each output runs from the core's edge to the macro's pin, about 100 um
+cio1 IOUT1 VSS 10f
+cio2 IOUT2 VSS 10f
+cio3 IOUT3 VSS 10f
+cio4 IOUT4 VSS 10f
 .ends gistral

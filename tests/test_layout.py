@@ -40,7 +40,11 @@ def read_devices(path):
             continue
         nodes = fields[1:fields.index(model)]
         if "res_high_po" in model:
-            strips.append((nodes[0], nodes[1], parameters(fields)))
+            values = parameters(fields)
+            # Magic names the fixed-width device by its width (res_high_po_0p69) and gives no w
+            if "w" not in values and "_0p" in model:
+                values["w"] = float("0." + model.rsplit("_0p", 1)[1])
+            strips.append((nodes[0], nodes[1], values))
         elif "nfet_01v8" in model:
             switches.append((nodes[0], nodes[1], nodes[2]))
     return strips, switches
