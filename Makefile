@@ -8,6 +8,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CROSSINGS := ss_1v60_0c_high,ss_1v60_70c_low,ss_1v98_0c_low,ff_1v60_70c_low,ff_1v98_0c_high,sf_1v60_0c_high,fs_1v98_70c_low,fs_1v60_0c_high
 CROSSING_BENCHES := function trim tracking supply compliance startup startup_states loop
+CROSSING_NETLIST ?=
+empty :=
+space := $(empty) $(empty)
 
 .PHONY: sim test cells layout extract check-layout picture crossings pytest signoff pending clean
 
@@ -36,10 +39,11 @@ picture: layout
 	$(PYTHON) doc/layout_picture.py build/layout/gistral_core.gds doc/gistral_core_layout.png
 
 # Run every block's benches once at the crossings of the specification's ranges, outside CI
+# (make crossings CROSSING_NETLIST=--schematic runs the schematic core)
 crossings: layout
 	@mkdir -p build
 	$(SIGNOFF) sim crossings/gistral.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 $(CROSSING_NETLIST) 2>&1 | tee build/crossings.log; exit $${PIPESTATUS[0]}
-	$(PYTHON) crossings/report.py build/signoff/gistral.sim.function/spec crossings/gistral.toml > doc/crossings.md
+	$(PYTHON) crossings/report.py "build/signoff/gistral.sim.$(subst $(space),+,$(CROSSING_BENCHES))/spec" crossings/gistral.toml doc/crossings.md
 
 pytest:
 	$(PYTHON) -m pytest -v tests

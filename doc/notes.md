@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a design failure met while building the macro, with its cause and the fix that is now in the netlists or testbenches. All figures are from the schematic. Where no testbench is named, a figure comes from a scratch deck run while designing, which is not kept in the project.
+Each entry is a design failure met while building the macro, with its cause and the fix that is now in the netlists, testbenches or layout script. Figures up to the layout entries are from the schematic. Where no testbench is named, a figure comes from a scratch deck run while designing, which is not kept in the project.
 
 ## PMOS unit out of weak inversion
 
@@ -41,3 +41,19 @@ The long pull-up stack is a distributed RC, so `enable` stayed near 60 mV for 4 
 ## Start-up testbench pitfalls
 
 Under trapezoidal integration the sense currents alternated sample by sample between 456 and 50 nA around a 253 nA mean, which broke a sample-by-sample t95, so both start-up decks use Gear integration. An aborted run could still print a t95 of 0, and a `meas` on a missing device vector returns 0 rather than failing. Every refusal test is now one expression that must come out true, the end currents are read with `let`, and the run must reach its stop time.
+
+## Layout: resistor length as extracted
+
+The kit's notes say that Magic extracts a res_high_po body as its drawn length plus 0.16 µm. The sign-off extraction of this kit reports the drawn length instead: a strip drawn with a 6.8 µm body extracts as `sky130_fd_pr__res_high_po_0p69 l=6.8`, and LVS matches it against the schematic's w 0.69, l 6.8. The strips are therefore drawn at the schematic's 6.8 µm, and the strip-count test also checks every extracted strip's length and width.
+
+## Layout: LVS sees a missing strip
+
+A trim segment drawn with three strips instead of four fails LVS here (`xtrim/xrs2_0 is res_high_po W=0.69 L=27.2 in the schematic and W=0.69 L=20.4 in the layout`), because the series strips are merged and the merged length is compared. The kit's notes and the second design review expected LVS to pass such a slip. The strip-count test stays, since it names the segment and checks each strip, and the planted layout fault is the LVS failure.
+
+## Layout: n-taps inside the PMOS rows
+
+With the n-well tapped only by a ring, Magic's full rules flagged every PMOS finger more than 15 µm from an n-tap (LU.3), which the KLayout deck does not check. The rows of 40 µm fingers are 14 columns wide, so an n-tap strip now sits between every two columns in both rows, strapped to the ring on metal 3. The NMOS array is tapped the same way, with p-tap strips between its columns.
+
+## Layout: NPC and implant gaps
+
+Each gate bar carries its own NPC, and two bars 0.2 µm apart left NPC gaps under the 0.27 µm rule. The NPC is drawn as one band along each row of bars. Likewise the n-implant of the side taps left gaps under 0.38 µm to the p-implant of the fingers, so the tap implants run the full height of the ring.
