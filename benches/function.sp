@@ -42,7 +42,7 @@ bt tk 0 v=temper+273.15
 
 .control
 set num_threads=1
-tran 20n 200u
+tran 200n 200u
 meas tran i1 avg i(vs1) from=170u to=200u
 meas tran i2 avg i(vs2) from=170u to=200u
 meas tran i3 avg i(vs3) from=170u to=200u

@@ -11,6 +11,9 @@
 .csparam t16 = {ramp*1.6/vdd}
 .csparam tstop = {ramp*1.6/vdd+250e-6+extra_time}
 
+* step at 50 ns, or a two-thousandth of a slow ramp, since the step count sets the run time
+.csparam tstep = {max(50e-9,ramp/2000)}
+
 * integrate with Gear, since trapezoidal ringing alternates the sense currents sample by sample
 .option method=gear
 
@@ -53,7 +56,8 @@ save @m.xdut.xstartup.xnginj.msky130_fd_pr__nfet_01v8[id]
 
 * run to 250 us past the 1.6 V instant
 let stop = tstop
-tran 50n $&stop
+let step = tstep
+tran $&step $&stop
 
 * average the last 20 us and the 20 us before
 let imean = (i(vs1) + i(vs2) + i(vs3) + i(vs4))/4
@@ -77,6 +81,16 @@ let band = abs(v(xdut.pg) - pgfinal) - 0.05
 let tpg = time[vecmax(index*(band gt 0))]
 let band = abs(v(xdut.pc) - pcfinal) - 0.05
 let tpc = time[vecmax(index*(band gt 0))]
+
+* take the largest single output at each sample
+let imax = i(vs1)
+let imax = imax + (i(vs2) - imax)*(i(vs2) gt imax)
+let imax = imax + (i(vs3) - imax)*(i(vs3) gt imax)
+let imax = imax + (i(vs4) - imax)*(i(vs4) gt imax)
+
+* integrate the time that the mean output spends above twice its final current
+let above = imean gt 2*final
+meas tran above_time integ above from=0 to=$&stop
 
 * refuse a stuck, drifting or still-driven state
 * Every test must pass explicitly, so a missing vector or a failed line leaves the state refused.
@@ -104,7 +118,13 @@ if good
   if pc_settle_us < 0
     let pc_settle_us = 0
   end
+  let peak_na = 1e9*vecmax(imax)
+  let peak_ratio = vecmax(imax)/final
+  let over2x_us = 1e6*above_time
   print t95_us
+  print peak_na
+  print peak_ratio
+  print over2x_us
   print pg_settle_us
   print pc_settle_us
   print final_na

@@ -78,7 +78,7 @@ def macro_deck(header, cells, code, tied):
         for index in range(1, 5):
             lines += [f"vs{index} iout{index} l{index} 0", *load(index, f"l{index}")]
         sense = [f"vs{index}" for index in range(1, 5)]
-    lines += ["", ".control", "set num_threads=1", "tran 20n 200u"]
+    lines += ["", ".control", "set num_threads=1", "tran 200n 200u"]
     for index, source in enumerate(sense, 1):
         lines.append(f"meas tran i{index} avg i({source}) from=170u to=200u")
     if tied:

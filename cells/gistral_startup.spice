@@ -7,22 +7,28 @@
 xprep rp PG VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.75 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xprc sense PC rp VDD sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
-* replica current sensed by an NMOS diode, copied eightfold onto enable
-* W/L 1/4 stays in weak inversion at the replica current, and eight copies hold enable under 20 mV once the core runs
-xnsd sense sense VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xns1 enable sense VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xns2 enable sense VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xns3 enable sense VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xns4 enable sense VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xns5 enable sense VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xns6 enable sense VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xns7 enable sense VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xns8 enable sense VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* replica current sensed by an NMOS diode, copied twelvefold onto enable
+* Keep the sense devices small (W/L 0.5/2), because the replica carries only a few nA when the legs start to
+* conduct, and more gate area on sense delays the release until PG has run past its final level. Twelve copies
+* hold enable under 20 mV once the core runs.
+xnsd sense sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xns1 enable sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xns2 enable sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xns3 enable sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xns4 enable sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xns5 enable sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xns6 enable sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xns7 enable sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xns8 enable sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xns9 enable sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xns10 enable sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xns11 enable sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xns12 enable sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * enable pull-up, eighteen long PMOS in series with gates on VSS
-* 40 nA at tt, so enable falls once the replica carries about a third of its final current. The stack
-* grows with VDD and cold while the core falls with cold and high R, so the release spreads from 15% at
-* ss, 70 C, 1.6 V, res low to 75% at ff, 0 C, 1.98 V, res high, and half at tt would not release there.
+* 40 nA at tt, so enable falls once the replica carries about a quarter of its final current. The stack
+* grows with VDD and cold while the core falls with cold and high R, so the release is earliest at ss, 70 C,
+* 1.6 V, res low and latest at ff, 0 C, 1.98 V, res high.
 * L 15 at W 0.42, because the L 20 bin has a negative pclm at ss and stops the simulator.
 xpu1 u1 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpu2 u2 VSS u1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -49,13 +55,17 @@ xpu18 enable VSS u17 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218
 xcap VDD enable VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * PG pull-down while enable is high
-* W/L 0.84/8 sinks 2.5 uA at ss, 0 C, 1.6 V with enable only kicked to 1.05 V, and 10 uA once enable reaches VDD
-xpgpull PG enable VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* W/L 0.42/8.5 sinks about 1.6 uA at the 1.6 V instant and keeps PG slightly ahead of PC. A stronger pull
+* carries PG below its final level before enable falls, so every output overshoots at ff, 70 C. A weaker one
+* lets PC lead, and the charge that PC's fall couples through the replica cascode releases the start-up too
+* early at ss, 0 C.
+xpgpull PG enable VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * PC pull-down while enable is high
-* Same size as the PG pull-down. PC carries about 3000 um2 of cascode gates, and the quarter-size sink
-* in casbias slews it by only tens of mV per microsecond from an injected NG, so PC is pulled directly.
-xpcpull PC enable VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* W/L 0.7/8 sinks about 3 uA at the 1.6 V instant. PC carries about 3000 um2 of cascode gates, and the
+* quarter-size sink in casbias slews it by only tens of mV per microsecond from an injected NG, so PC is
+* pulled directly.
+xpcpull PC enable VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=8 ad=0.203 as=0.203 pd=1.98 ps=1.98
 
 * NG injection, a follower from VDD that wakes MN1, MN2 and the casbias sinks
 * W/L 0.42/8 gives about 2 uA at tt with NG at 0.5 V, enough to lift NG to a threshold
