@@ -45,7 +45,7 @@ crossings: layout
 	$(SIGNOFF) sim crossings/gistral.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 $(CROSSING_NETLIST) 2>&1 | tee build/crossings.log; exit $${PIPESTATUS[0]}
 	$(PYTHON) crossings/report.py "build/signoff/gistral.sim.$(subst $(space),+,$(CROSSING_BENCHES))/spec" crossings/gistral.toml doc/crossings.md
 
-pytest:
+pytest: extract
 	$(PYTHON) -m pytest -v tests
 
 # Run sign-off on every configuration

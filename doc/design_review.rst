@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design by reading the specification and the plan, with hand calculations and no simulation. The tables below list each finding with its failing case, the fix that is now in the design, and the run or test that covers it, with that run's result on the schematic netlists on 2026-12-25. Commands are given from the repository root.
+The plan was reviewed before design, and again before the core was drawn, by reading the specification, the plan and the first macro, with hand calculations and no simulation. The tables below list each finding with its failing case, the fix that is now in the design, and the run or test that covers it. Results of the first two tables are from the schematic netlists on 2026-12-25. Results of the second review are from ``signoff run signoff/gistral.toml`` and ``signoff run signoff/gistral_core.toml`` of 2026-12-25 with the core extracted, unless a row names another run. Commands are given from the repository root.
 
 First review
 ------------
@@ -38,8 +38,8 @@ First review
      - A startup bench that takes t95 against its own last sample, accepts a 125 nA floor or ignores a start-up that never releases passes a stuck or slow start.
      - medium
      - The 1.6 V instant is computed as ramp·1.6/vdd, the run goes to 250 µs past it, and the final level is the mean of the last 20 µs, flat within 0.5% of the 20 µs before and at least 175 nA. t95 is the last exit from ±5%. No value is printed while any start-up pull-down or injection carries 0.5 nA or more.
-     - ``signoff sim signoff/gistral.toml startup --corner tt --at ramp=R,extra_time=1e-4`` for both ramps. A start-up that never releases is refused by the bench, but the planted fault for it is not written yet.
-     - t95 was 5.2374 µs (1 µs ramp) and 0 (1 ms ramp) both with and without 100 µs more run. A never-starting and a never-releasing start-up were both refused at tt in scratch copies of the start-up, which are not kept in the project.
+     - ``signoff sim signoff/gistral.toml startup --corner tt --at ramp=R,extra_time=1e-4`` for both ramps. The planted fault fault_circuit, a replica leg a tenth of its size, must fail the row startup_from_low.
+     - t95 was 5.2374 µs (1 µs ramp) and 0 (1 ms ramp) both with and without 100 µs more run, on the first start-up. fault_circuit is caught by the faults check of the sign-off run with the core extracted: at tt and ff_hot the start-up still sinks 5.7 to 68 nA from PG and PC at the end of the run, so the bench prints no t95.
    * - R5
      - ``trim_code(0.25)``, ``trim_code(2.5e-7)``, ``trim_code(250000)`` and ``trim_code(True)`` return code 0 or 31, which a tester could burn into a part.
      - medium
@@ -59,8 +59,8 @@ First review
      - ``signoff sim signoff/gistral.toml function --corner tt`` prints gm/ID of a unit copy at the leg current and at a hundredth of it.
      - 24.4 /V against 29.6 /V, a ratio of 0.83 at tt (0.78 at ss_cold, 0.87 at ff_hot).
 
-Second review
--------------
+Findings on the first macro
+---------------------------
 
 .. list-table::
    :header-rows: 1
@@ -90,3 +90,65 @@ Second review
      - Every PMOS unit and cascode is two half-width instances in the schematic now. The layout will place them in mirrored order 1 2 A B 3 4 4 3 B A 2 1.
      - The layout of ``gistral_core``.
      - Schematic done. The layout is not drawn yet, and its pending entry carries the placement order.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 20 20 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run or test
+     - Result now
+   * - S1
+     - The extracted core is flat, so benches that instantiate ``gistral_trim`` stop on an unknown subcircuit, and the loop bench's probe of ``xcore.xref.n2`` no longer exists.
+     - high
+     - ``cells/gen_trim.py`` also writes the network as ``gistral_trim_replica``, which the tracking, loop and trim benches use. The loop and supply benches probe MN1's and MN2's drains by their extracted names (``xref_n1``, ``xref_n2``).
+     - ``signoff run signoff/gistral.toml`` with the layout key on ``gistral_core``; pytest checks both generated netlists.
+     - Tracking 0.460% (ff_hot), loop peak −9.46 dB, trim rows measured at every corner on the extracted core. The model bench is not built yet.
+   * - S2
+     - A core configuration that lists ``gistral_core`` alone cannot run its function bench, because casbias and start-up are then undefined.
+     - medium
+     - ``signoff/gistral_core.toml`` lists the three leaf cells, with the layout key on the core only and ``layout = ""`` on the other two.
+     - ``signoff run signoff/gistral_core.toml``, row core_function at every corner.
+     - Zero DRC errors in both decks, LVS match, core_function 208.23 nA at worst (ss_cold). The command keeps the row open because casbias and start-up have no layout, which ``signoff/pending`` records.
+   * - S3
+     - A segment drawn with one strip too few was expected to pass LVS, since LVS merges series resistors.
+     - high
+     - ``tests/test_layout.py`` walks the extracted trim network and counts the strips of the fixed string and of each segment against ``python/gistral/trim.py``. It fails when the extracted netlist is missing.
+     - The strip-count test, and the planted fault fault_layout (segment 2 drawn with three strips) in ``signoff/gistral_core.toml``.
+     - 53, 1, 2, 4, 8 and 16 strips, each w 0.69 µm, l 6.8 µm, plus two dummies. fault_layout is caught by LVS, which here compares the merged length of series strips (27.2 µm in the schematic against 20.4 µm drawn).
+   * - S4
+     - ``model_agreement`` has only an upper bound, so a model that predicts 5% too little passes.
+     - medium
+     - The model bench will print the largest magnitude of the error.
+     - Model bench and its planted fault.
+     - Open, comes with the model.
+   * - S5
+     - At power-up with a 1 µs ramp every output peaked at 25 to 35 times its final current, for 1.1 to 1.4 µs above twice that current.
+     - medium
+     - The start-up senses with smaller devices (W/L 0.5/2, twelve copies onto enable), so it releases before PG runs past its final level, and pulls PG more gently (W/L 0.42/8.5) than PC (0.7/8). The startup bench prints peak_na, peak_ratio and over2x_us.
+     - Row startup_overshoot, at most 4 at every corner and both ramps.
+     - Peak 1.55, 1.70 and 2.94 times the final current at tt, ss_cold and ff_hot with the 1 µs ramp, 0.81 µs above twice the final current at ff_hot only. t95 at most 13.62 µs (ss_cold).
+   * - S6
+     - No row read ``startup_states``, so a core that stayed off from PG and PC at VDD would have passed.
+     - medium
+     - Own rows hold t95 from either forced state to at most 50 µs at every corner, and 20 fixed-seed mismatch samples at tt must each start with both ramps.
+     - Rows startup_from_low, startup_from_high and startup_mismatch.
+     - 12.50 µs from 0 V and 10.44 µs from VDD (both ff_hot). All 40 mismatch runs start, worst 7.16 µs.
+   * - S7
+     - The trim routine takes currents that no code can centre, and only a flag says so.
+     - low
+     - The command-line form will print every part outside the window and their count.
+     - pytest known answers at 188 and 319 nA and the command-line run.
+     - Open, comes with the trim routine's command line.
+   * - S8
+     - The model's mismatch formula is for one device and would understate the pair spread by sqrt(2).
+     - low
+     - The model will multiply by sqrt(2) for a pair.
+     - Model bench at tt beside the matching bench.
+     - Open, comes with the model. The matching bench reads 2.95% at 3σ on the extracted core.

@@ -17,7 +17,7 @@ Gistral is a trimmed 250 nA bias-distribution hard macro for SKY130. A weak-inve
     TRIM4..TRIM0 ─► trim network ─► VSS                    NG, PG
 ```
 
-`gistral_core` groups the reference core, the trim network and the mirror, which are matched to each other and will be drawn together. The cascode bias and the start-up stay schematic blocks with estimated wire loads. The gate of MN2 has its own net, NG2, which the top cell ties to NG, so that the core's positive loop can be opened at MN2 alone.
+`gistral_core` groups the reference core, the trim network and the mirror, which are matched to each other and drawn together (see Drawn core below). The cascode bias and the start-up stay schematic blocks, joined to the core's pins through estimated top-level wire loads in `cells/gistral.spice`. The gate of MN2 has its own net, NG2, which the top cell ties to NG, so that the core's positive loop can be opened at MN2 alone.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -30,38 +30,87 @@ The default code is 16 (TRIM4 high), and a higher code gives more current. The t
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/gistral.toml` of 2026-12-25 on the schematic netlists (no block is drawn yet), with the worst corner that the run reports. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 70 C, low).
+Every figure below comes from one `signoff run signoff/gistral.toml` of 2026-12-25 in which `gistral_core` is its extracted layout (capacitance only) and the cascode bias and the start-up are schematic netlists. The sign-off command therefore labels every row "met on the schematic", since two of the three blocks have no layout. Each figure is the worst that the run reports over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 70 C, low).
 
 | Row | Limit | Value | Corner | Netlist |
 |---|---|---|---|---|
-| function_typical, output mean at code 16 | 242.5 to 257.5 nA | 252.96 nA | tt | schematic |
-| function_corners, smallest output at code 16 | at least 175 nA | 208.18 nA | ss_cold | schematic |
-| trimmed_mean, after one trim at 1.8 V, 27 C | 242.5 to 257.5 nA | 247.33 nA (range 247.33 to 251.90) | ff_hot | schematic |
-| gm_tracking, I·R/T from 0 to 70 C | at most 5% | 0.447% | ff_hot | schematic |
-| gm_tracking_2pct (stretch) | at most 2% | 0.447% | ff_hot | schematic |
-| supply_sensitivity, 1.6 to 1.98 V | at most 2% | 0.071% | ff_hot, 0 C | schematic |
-| compliance, 0 V to VDD − 0.4 V | at most 1% | 0.046% | ff_hot | schematic |
-| matching, 3σ of (IOUT1 − IOUT2)/mean, 50 samples | within ±6% | 3.28% | tt | schematic |
-| startup, t95 after the supply reaches 1.6 V | at most 50 µs | 6.71 µs | ss_cold, 1 µs ramp | schematic |
-| quiescent, supply current less the outputs | at most 2.0 µA | 0.697 µA | tt | schematic |
-| stability, peak gain of the core loop | at most −3 dB | −9.47 dB | ss_cold | schematic |
+| function_typical, output mean at code 16 | 242.5 to 257.5 nA | 253.00 nA | tt | extracted core |
+| function_corners, smallest output at code 16 | at least 175 nA | 208.23 nA | ss_cold | extracted core |
+| trimmed_mean, after one trim at 1.8 V, 27 C | 242.5 to 257.5 nA | 247.34 nA (range 247.34 to 251.97) | ff_hot | extracted core |
+| gm_tracking, I·R/T from 0 to 70 C | at most 5% | 0.460% | ff_hot | extracted core |
+| gm_tracking_2pct (stretch) | at most 2% | 0.460% | ff_hot | extracted core |
+| supply_sensitivity, 1.6 to 1.98 V | at most 2% | 0.076% | ff_hot, 0 C | extracted core |
+| compliance, 0 V to VDD − 0.4 V | at most 1% | 0.051% | ff_hot | extracted core |
+| matching, 3σ of (IOUT1 − IOUT2)/mean, 50 samples | within ±6% | −2.95% | tt | extracted core |
+| startup, t95 after the supply reaches 1.6 V | at most 50 µs | 13.62 µs | ss_cold, 1 µs ramp | extracted core |
+| quiescent, supply current less the outputs | at most 2.0 µA | 0.696 µA | tt | extracted core |
+| stability, peak gain of the core loop | at most −3 dB | −9.46 dB | ff_hot | extracted core |
 | model_agreement | at most 2% | not measured, model not built | | |
 | noise (stretch) | under 0.1% | not measured, model not built | | |
 
-The project adds two rows of its own. trimmed_mean_mismatch trims ten mismatch samples at tt from their tied-output mean and holds each trimmed mean in the same window (249.23 to 251.76 nA). loop_gain_dc holds the DC gain of the opened loop between 0.2 and 0.5 (0.336 at tt), so a testbench that failed to open the loop would fail.
+The project adds rows of its own, all met in the same run.
+
+| Row | What it holds | Limit | Value |
+|---|---|---|---|
+| trimmed_mean_mismatch | ten mismatch samples at tt, each trimmed from its tied-output mean | 242.5 to 257.5 nA | 247.61 to 250.97 nA |
+| loop_gain_dc | DC gain of the opened loop, so that a testbench that failed to open it would fail | 0.2 to 0.5 | 0.336 (tt) |
+| startup_from_low | t95 with PG and PC released from 0 V, supply up | at most 50 µs | 12.50 µs (ff_hot) |
+| startup_from_high | t95 with PG and PC released from VDD, supply up | at most 50 µs | 10.44 µs (ff_hot) |
+| startup_mismatch | t95 of 20 fixed-seed mismatch samples at tt, both ramps | at most 50 µs | 7.16 µs (1 µs ramp) |
+| startup_overshoot | largest single output over its final current at power-up, both ramps | at most 4 | 2.94 (ff_hot, 1 µs ramp) |
+
+At power-up with a 1 µs ramp the largest output peaks at 393 nA at tt, 353 nA at ss_cold and 958 nA at ff_hot, and the mean output spends 0.81 µs above twice its final current at ff_hot and none at the other corners. With the 1 ms ramp the peak is within 2.2% of the final current.
+
+The crossings of the specification's ranges beyond the three corners (for example ss at 1.6 V, 70 C, resistors low) are run by `make crossings`, outside CI, and their figures are in `doc/crossings.md`.
 
 What is not met or not built yet is listed in `signoff/pending`, which CI prints.
+
+## Budgets
+
+The plan sets a budget for each figure, inside its limit. The figures are from the same run unless a row says otherwise.
+
+| Figure | Limit | Budget | Extracted core |
+|---|---|---|---|
+| quiescent at tt | 2.0 µA | 1.0 µA | 0.70 µA |
+| trimmed mean | ±3% | ±2.0% | −1.06% (ff_hot) |
+| constant-gm tracking | 5% | 2% | 0.46% |
+| supply, 1.6 to 1.98 V | 2% | 0.7% | 0.08% |
+| compliance, to VDD − 0.4 V | 1% | 0.5% | 0.05% |
+| 3σ pair mismatch | 6% | 4.5% | 2.95% |
+| start-up | 50 µs | 20 µs | 13.6 µs (ss_cold, 1 µs ramp) |
+| start-up residue into any core node | none stated | 0.5 nA | under 0.5 nA (the bench refuses more) |
+| loop gain peak | −3 dB | −9 dB | −9.46 dB |
+| extracted capacitance on PG, PC, NG, NC, RT | none stated | 0.3 pF a net | PG 468 fF, PC 402 fF, NG 129 fF, NC 21 fF, RT 97 fF |
+
+PG and PC are over their 0.3 pF budget. The capacitance figures are sums over `build/extracted/gistral_core.spice` as written by `signoff extract signoff/gistral_core.toml gistral_core`. Of PG's 468 fF, 396 fF couples to the sources and drains beside its own gate fingers (VDD and the six leg drains), which is the fringe of 2880 µm of gate width rather than wire, beside the 2160 µm² of gate area that PG drives. The budget was set for the start-up time, which stays at 13.6 µs against its 20 µs budget.
+
+## Drawn core
+
+`layout/gistral_core.py` draws `gistral_core` with klayout.db from the kit's layers, and `make layout` writes `build/layout/gistral_core.gds`. The core is 174.17 by 166.06 µm (28,923 µm², figure `gistral_core.area_um2` of `signoff run signoff/gistral_core.toml`).
+
+![gistral_core layout](doc/gistral_core_layout.png)
+
+- The PMOS rows sit at the top in one n-well. The unit halves run in the order dummy 1 2 A B 3 4 4 3 B A 2 1 dummy, with the cascode halves in a second row in the same order. Every half is six fingers of W 40 µm, and n-taps sit between all columns, since every p-diffusion must lie within 15 µm of a tap.
+- The NMOS array sits at the bottom right. MN1 is the centre of a 3 by 3 array of units with the eight units of MN2 around it and a ring of sixteen dummy units, and the two cascodes sit in a sixth column. Each unit is four fingers of W 10 µm, L 2 µm.
+- The trim array sits at the bottom left: 84 res_high_po strips with a dummy strip at each side, the fixed string and every segment split about the array's centre with segment 0 in the middle, and the five switches below the strips beside their pins.
+- PG and PC run as straight trunks along the PMOS rows. One channel between the arrays carries RT, NG2, NG and NC.
+- Every port is labelled on metal in the top cell. IOUT1 to IOUT4, PC, NG, NG2 and NC end at the right edge, TRIM4 to TRIM0 and VSS at the bottom edge, and VDD along the top.
+
+`signoff run signoff/gistral_core.toml` judges the core alone: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, and its row core_function, which holds the smallest output at 208.23 nA (ss_cold) against at least 175 nA. The command lists core_function as open, because the cascode bias and the start-up have no layout, and `signoff/pending` says so. The test `tests/test_layout.py` counts the strips of the extracted trim network against `python/gistral/trim.py`.
 
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45 and the sky130A PDK under `$PDK_ROOT`. `signoff run` ends with its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the open-items list in `signoff/pending`.
 
-Two commands do all the set-up:
+The main commands:
 
 | Command | What it does |
 |---|---|
 | `make sim` | runs the macro at typical and prints its four output currents and the quiescent current |
-| `make test` | what CI runs: runs `signoff run signoff/gistral.toml`, prints `signoff/pending` and runs the pytest tests, which also check that the committed trim netlist is what its generator writes |
+| `make layout` | draws the core into `build/layout/gistral_core.gds` |
+| `make test` | what CI runs: draws the core, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, extracts the core and runs the pytest tests, which also check the trim netlist's generator and the extracted strip counts |
+| `make crossings` | runs every bench once at the crossings of the specification's ranges and writes `doc/crossings.md` (outside CI) |
+| `make picture` | draws `doc/gistral_core_layout.png` from the layout |
 
 A whole `signoff run` took 87 s of wall time on 8 cores, measured in a CI run of `.ci/run` in a clean clone on 2026-12-25, well inside the 20 minutes allowed.
 
@@ -69,9 +118,11 @@ A whole `signoff run` took 87 s of wall time on 8 cores, measured in a CI run of
 
 | Path | Contents |
 |---|---|
-| `cells/` | one SPICE subcircuit a block, the top `gistral.spice`, and `gen_trim.py`, which writes `gistral_trim.spice` |
+| `cells/` | one SPICE subcircuit a block, the drawn grouping `gistral_core.spice`, the top `gistral.spice`, and `gen_trim.py`, which writes `gistral_trim.spice` and the testbenches' copy `gistral_trim_replica.spice` |
 | `benches/` | one ngspice testbench a bench of the sign-off configuration, and the trim command bench `trim.py` |
 | `python/gistral/` | the trim routine |
-| `signoff/` | the locked limits, the configuration and the open-items list |
-| `tests/` | pytest tests |
-| `doc/` | the design review table and the design notes |
+| `layout/` | the klayout.db script of the core |
+| `crossings/` | the crossings configuration and its report generator |
+| `signoff/` | the locked limits, the macro's and the core's configurations, and the open-items list |
+| `tests/` | pytest tests, and in `faults/` the patches of the planted faults |
+| `doc/` | the design review table, the design notes, the crossings report, and the layout picture with its script |
