@@ -39,11 +39,12 @@ picture: layout
 	$(PYTHON) doc/layout_picture.py build/layout/gistral_core.gds doc/gistral_core_layout.png
 
 # Run every block's benches once at the crossings of the specification's ranges, outside CI
-# (make crossings CROSSING_NETLIST=--schematic runs the schematic core)
+# (make crossings CROSSING_NETLIST=--schematic runs the schematic core). The report is written even when
+# a row misses, since rows held at tt alone are judged at every crossing by signoff sim.
 crossings: layout
 	@mkdir -p build
-	$(SIGNOFF) sim crossings/gistral.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 $(CROSSING_NETLIST) 2>&1 | tee build/crossings.log; exit $${PIPESTATUS[0]}
-	$(PYTHON) crossings/report.py "build/signoff/gistral.sim.$(subst $(space),+,$(CROSSING_BENCHES))/spec" crossings/gistral.toml doc/crossings.md
+	-$(SIGNOFF) sim crossings/gistral.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 $(CROSSING_NETLIST) 2>&1 | tee build/crossings.log
+	$(PYTHON) crossings/report.py "build/signoff/gistral.sim.$(subst $(space),+,$(CROSSING_BENCHES))/spec" crossings/gistral.toml doc/crossings.md $(if $(CROSSING_NETLIST),schematic,extracted)
 
 pytest: extract
 	$(PYTHON) -m pytest -v tests

@@ -42,7 +42,7 @@ def read_table(path):
     return table
 
 
-def section(spec, config, note):
+def section(spec, config, kind, note):
     """The markdown section of one run."""
     rows = rows_of(config)
     table = read_table(spec / "table.md")
@@ -56,11 +56,10 @@ def section(spec, config, note):
     if not values:
         sys.exit(f"crossings report: no figures in {spec / 'values.csv'}")
     corners = sorted({corner for figures in values.values() for corner in figures})
-    kind = "extracted" if any("extracted" in netlist for netlist in netlists) else "schematic"
     date = datetime.date.fromtimestamp((spec / "values.csv").stat().st_mtime).isoformat()
 
     lines = [f"## {kind.capitalize()} run of {date}", "",
-             f"Netlists: {', '.join(sorted(netlists))}. {note}".strip(), "",
+             f"Core netlist: {kind}. The sign-off command labels the figures {', '.join(sorted(netlists))}. {note}".strip(), "",
              "| Row | Limit | Unit | Conditions | " + " | ".join(corners) + " | Status |",
              "|---|---|---|---|" + "---|" * len(corners) + "---|"]
     for name in rows:
@@ -83,14 +82,17 @@ def section(spec, config, note):
                and not row.get("stretch") and row.get("figure", "").split(".")[0] != "model"]
     if missing:
         lines += ["", "Rows with no figure in this run: " + ", ".join(missing) + "."]
-    return kind, "\n".join(lines) + "\n"
+    return "\n".join(lines) + "\n"
 
 
 def main():
     spec, config, output = pathlib.Path(sys.argv[1]), pathlib.Path(sys.argv[2]), pathlib.Path(sys.argv[3])
-    note = sys.argv[4] if len(sys.argv) > 4 else ""
+    kind = sys.argv[4]
+    if kind not in ("schematic", "extracted"):
+        sys.exit(f"crossings report: the core netlist must be schematic or extracted, not {kind}")
+    note = sys.argv[5] if len(sys.argv) > 5 else ""
     print(f"crossings report: reading {spec}")
-    kind, text = section(spec, config, note)
+    text = section(spec, config, kind, note)
 
     # Keep the other netlist kind's section
     sections = {}
