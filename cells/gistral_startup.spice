@@ -55,11 +55,10 @@ xpu18 enable VSS u17 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218
 xcap VDD enable VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * PG pull-down while enable is high
-* W/L 0.42/8.5 sinks about 1.6 uA at the 1.6 V instant and keeps PG slightly ahead of PC. A stronger pull
-* carries PG below its final level before enable falls, so every output overshoots at ff, 70 C. A weaker one
-* lets PC lead, and the charge that PC's fall couples through the replica cascode releases the start-up too
-* early at ss, 0 C.
-xpgpull PG enable VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* W/L 0.42/9 keeps PG slightly ahead of PC. A stronger pull carries PG below its final level before enable
+* falls, so every output overshoots at ff, 0 C, 1.98 V, res high. A weaker one lets PC lead, and the charge
+* that PC's fall couples through the replica cascode releases the start-up too early at ss, 0 C.
+xpgpull PG enable VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * PC pull-down while enable is high
 * W/L 0.7/8 sinks about 3 uA at the 1.6 V instant. PC carries about 3000 um2 of cascode gates, and the

@@ -69,3 +69,18 @@ The extracted core holds 441 devices (every finger, the dummies and 86 strips) a
 ## Layout: PG and PC capacitance
 
 The extracted core puts 468 fF on PG and 402 fF on PC, over the plan's budget of 0.3 pF a net. Most of it is not wire: 396 fF of PG's couples to the sources and drains beside its own gate fingers, the fringe of 2880 µm of gate width in fingers of 40 µm. The start-up time, which the budget protects, stays at 13.6 µs at ss_cold against its 20 µs budget, so the layout was kept.
+
+## Power-up surge at ff, 0 C, 1.98 V
+
+The first run of the crossings on the extracted core gave a peak of 4.27 times the final current at ff, 0 C, 1.98 V, res high with a 1 µs ramp, over the row startup_overshoot's limit of 4, although the three locked corners stayed under 2.94. There the enable pull-up is strongest and the final current lowest (201.5 nA), so the release comes late. Five variants of the start-up were run at that crossing and at the slowest start-up cases, all on the extracted core with a 1 µs ramp:
+
+| Variant | Peak at ff, 0 C, 1.98 V, high | Peak at ff_hot | t95 at ss_cold | t95 at ss, 70 C, 1.6 V, low |
+|---|---|---|---|---|
+| 12 copies, PG pull L 8.5 µm (before) | 4.27 | 2.94 | 13.6 µs | 17.0 µs |
+| 16 copies, L 8.5 µm | 6.38 | 3.57 | 7.5 µs | 11.4 µs |
+| 14 copies, L 8.75 µm | 4.77 | 3.00 | 10.1 µs | 15.5 µs |
+| 10 copies, L 8.5 µm | 3.76 | 2.92 | 19.4 µs | 16.6 µs |
+| 12 copies, L 8.75 µm | 3.92 | 2.78 | 15.2 µs | 17.4 µs |
+| 12 copies, L 9 µm (now) | 3.60 | 2.63 | 17.1 µs | 17.8 µs |
+
+An earlier release (more copies) raises the peak, because PG is still falling fast when the start-up lets go, and a weaker PG pull lowers it at the cost of start-up time. The PG pull-down is now L 9 µm, which leaves 10% under the limit at the worst crossing and keeps t95 under the 20 µs budget. From the forced states t95 stays at most 13.5 µs over the same crossings.
