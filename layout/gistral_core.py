@@ -7,6 +7,9 @@ import sys
 
 import klayout.db as db
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "python"))
+from gistral.trim import FIXED_UNITS, SEGMENT_UNITS, UNIT_LENGTH_UM, UNIT_WIDTH_UM  # noqa: E402
+
 # Layers, GDS layer and datatype
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
@@ -489,8 +492,8 @@ def nmos_array(canvas, x0, y0):
 
 # Trim array
 STRIP_PITCH = 1.2
-STRIP_W = 0.69
-BODY = 6.8
+STRIP_W = UNIT_WIDTH_UM
+BODY = UNIT_LENGTH_UM
 TRACK = 0.32
 TRACK_PITCH = 0.6
 SWITCH_W = 5.0
@@ -517,7 +520,7 @@ def assign_tracks(spans):
     return track_of, len(ends)
 
 
-def trim_array(canvas, x0, y0, fixed=53, segments=(1, 2, 4, 8, 16)):
+def trim_array(canvas, x0, y0, fixed=FIXED_UNITS, segments=SEGMENT_UNITS):
     # Split every block about the centre, segment 0 innermost
     blocks = [("f", fixed)] + [(f"s{index}", count) for index, count in enumerate(segments)]
     left = [(name, 0, (count + 1) // 2) for name, count in blocks]
