@@ -131,15 +131,15 @@ Second review
    * - S5
      - At power-up with a 1 µs ramp every output peaked at 25 to 35 times its final current, for 1.1 to 1.4 µs above twice that current.
      - medium
-     - The start-up senses with smaller devices (W/L 0.5/2, twelve copies onto enable), so it releases before PG runs past its final level, and pulls PG more gently (W/L 0.42/8.5) than PC (0.7/8). The startup bench prints peak_na, peak_ratio and over2x_us.
+     - The start-up senses with smaller devices (W/L 0.5/2, twelve copies onto enable), so it releases before PG runs past its final level, and pulls PG more gently (W/L 0.42/9) than PC (0.7/8). The startup bench prints peak_na, peak_ratio and over2x_us.
      - Row startup_overshoot, at most 4 at every corner and both ramps.
-     - Peak 1.55, 1.70 and 2.94 times the final current at tt, ss_cold and ff_hot with the 1 µs ramp, 0.81 µs above twice the final current at ff_hot only. t95 at most 13.62 µs (ss_cold).
+     - Peak 1.55, 1.70 and 2.63 times the final current at tt, ss_cold and ff_hot with the 1 µs ramp, 0.69 µs above twice the final current at ff_hot only. t95 at most 17.05 µs (ss_cold). At the crossings (``make crossings``, extracted core) the peak is at most 3.60 (ff, 1.98 V, 0 C, high) and t95 at most 17.75 µs.
    * - S6
      - No row read ``startup_states``, so a core that stayed off from PG and PC at VDD would have passed.
      - medium
      - Own rows hold t95 from either forced state to at most 50 µs at every corner, and 20 fixed-seed mismatch samples at tt must each start with both ramps.
      - Rows startup_from_low, startup_from_high and startup_mismatch.
-     - 12.50 µs from 0 V and 10.44 µs from VDD (both ff_hot). All 40 mismatch runs start, worst 7.16 µs.
+     - 12.70 µs from 0 V and 10.55 µs from VDD (both ff_hot). All 40 mismatch runs start, worst 8.16 µs.
    * - S7
      - The trim routine takes currents that no code can centre, and only a flag says so.
      - low

@@ -42,7 +42,7 @@ Every figure below comes from one `signoff run signoff/gistral.toml` of 2026-12-
 | supply_sensitivity, 1.6 to 1.98 V | at most 2% | 0.076% | ff_hot, 0 C | extracted core |
 | compliance, 0 V to VDD − 0.4 V | at most 1% | 0.051% | ff_hot | extracted core |
 | matching, 3σ of (IOUT1 − IOUT2)/mean, 50 samples | within ±6% | −2.95% | tt | extracted core |
-| startup, t95 after the supply reaches 1.6 V | at most 50 µs | 13.62 µs | ss_cold, 1 µs ramp | extracted core |
+| startup, t95 after the supply reaches 1.6 V | at most 50 µs | 17.05 µs | ss_cold, 1 µs ramp | extracted core |
 | quiescent, supply current less the outputs | at most 2.0 µA | 0.696 µA | tt | extracted core |
 | stability, peak gain of the core loop | at most −3 dB | −9.46 dB | ff_hot | extracted core |
 | model_agreement | at most 2% | not measured, model not built | | |
@@ -54,14 +54,14 @@ The project adds rows of its own, all met in the same run.
 |---|---|---|---|
 | trimmed_mean_mismatch | ten mismatch samples at tt, each trimmed from its tied-output mean | 242.5 to 257.5 nA | 247.61 to 250.97 nA |
 | loop_gain_dc | DC gain of the opened loop, so that a testbench that failed to open it would fail | 0.2 to 0.5 | 0.336 (tt) |
-| startup_from_low | t95 with PG and PC released from 0 V, supply up | at most 50 µs | 12.50 µs (ff_hot) |
-| startup_from_high | t95 with PG and PC released from VDD, supply up | at most 50 µs | 10.44 µs (ff_hot) |
-| startup_mismatch | t95 of 20 fixed-seed mismatch samples at tt, both ramps | at most 50 µs | 7.16 µs (1 µs ramp) |
-| startup_overshoot | largest single output over its final current at power-up, both ramps | at most 4 | 2.94 (ff_hot, 1 µs ramp) |
+| startup_from_low | t95 with PG and PC released from 0 V, supply up | at most 50 µs | 12.70 µs (ff_hot) |
+| startup_from_high | t95 with PG and PC released from VDD, supply up | at most 50 µs | 10.55 µs (ff_hot) |
+| startup_mismatch | t95 of 20 fixed-seed mismatch samples at tt, both ramps | at most 50 µs | 8.16 µs (1 µs ramp) |
+| startup_overshoot | largest single output over its final current at power-up, both ramps | at most 4 | 2.63 (ff_hot, 1 µs ramp) |
 
-At power-up with a 1 µs ramp the largest output peaks at 393 nA at tt, 353 nA at ss_cold and 958 nA at ff_hot, and the mean output spends 0.81 µs above twice its final current at ff_hot and none at the other corners. With the 1 ms ramp the peak is within 2.2% of the final current.
+At power-up with a 1 µs ramp the largest output peaks at 393 nA at tt, 353 nA at ss_cold and 859 nA at ff_hot, and the mean output spends 0.69 µs above twice its final current at ff_hot and none at the other corners. With the 1 ms ramp the peak is within 2.2% of the final current.
 
-The crossings of the specification's ranges beyond the three corners (for example ss at 1.6 V, 70 C, resistors low) are run by `make crossings`, outside CI, and their figures are in `doc/crossings.md`.
+The crossings of the specification's ranges beyond the three corners (for example ss at 1.6 V, 70 C, resistors low) are run by `make crossings`, outside CI, and their figures are in `doc/crossings.md`. On the extracted core every row that applies at every corner is met at all eight crossings. The largest figures there are a t95 of 17.75 µs (ss, 1.6 V, 70 C, low) and a power-up peak of 3.60 times the final current (ff, 1.98 V, 0 C, high).
 
 What is not met or not built yet is listed in `signoff/pending`, which CI prints.
 
@@ -77,12 +77,12 @@ The plan sets a budget for each figure, inside its limit. The figures are from t
 | supply, 1.6 to 1.98 V | 2% | 0.7% | 0.08% |
 | compliance, to VDD − 0.4 V | 1% | 0.5% | 0.05% |
 | 3σ pair mismatch | 6% | 4.5% | 2.95% |
-| start-up | 50 µs | 20 µs | 13.6 µs (ss_cold, 1 µs ramp) |
+| start-up | 50 µs | 20 µs | 17.1 µs (ss_cold, 1 µs ramp), 17.8 µs at the crossing ss, 1.6 V, 70 C, low |
 | start-up residue into any core node | none stated | 0.5 nA | under 0.5 nA (the bench refuses more) |
 | loop gain peak | −3 dB | −9 dB | −9.46 dB |
 | extracted capacitance on PG, PC, NG, NC, RT | none stated | 0.3 pF a net | PG 468 fF, PC 402 fF, NG 129 fF, NC 21 fF, RT 97 fF |
 
-PG and PC are over their 0.3 pF budget. The capacitance figures are sums over `build/extracted/gistral_core.spice` as written by `signoff extract signoff/gistral_core.toml gistral_core`. Of PG's 468 fF, 396 fF couples to the sources and drains beside its own gate fingers (VDD and the six leg drains), which is the fringe of 2880 µm of gate width rather than wire, beside the 2160 µm² of gate area that PG drives. The budget was set for the start-up time, which stays at 13.6 µs against its 20 µs budget.
+PG and PC are over their 0.3 pF budget. The capacitance figures are sums over `build/extracted/gistral_core.spice` as written by `signoff extract signoff/gistral_core.toml gistral_core`. Of PG's 468 fF, 396 fF couples to the sources and drains beside its own gate fingers (VDD and the six leg drains), which is the fringe of 2880 µm of gate width rather than wire, beside the 2160 µm² of gate area that PG drives. The budget was set for the start-up time, which stays at 17.1 µs against its 20 µs budget.
 
 ## Drawn core
 

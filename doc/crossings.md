@@ -29,7 +29,7 @@ Netlists: schematic. This run is of commit 688325d with the rows startup_from_lo
 
 ## Extracted run of 2026-12-25
 
-Core netlist: extracted. The sign-off command labels the figures schematic. The core is the extracted layout, and the cascode bias and the start-up are schematic netlists.
+Core netlist: extracted. The sign-off command labels the figures schematic. The cascode bias and the start-up are schematic netlists.
 
 | Row | Limit | Unit | Conditions | ff_1v60_70c_low | ff_1v98_0c_high | fs_1v60_0c_high | fs_1v98_70c_low | sf_1v60_0c_high | ss_1v60_0c_high | ss_1v60_70c_low | ss_1v98_0c_low | Status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -38,12 +38,12 @@ Core netlist: extracted. The sign-off command labels the figures schematic. The 
 | trimmed_mean | at least 242.5, at most 257.5 | nA | temp=27 vdd=1.8 | 247.3 | 252.3 | 252.2 | 248.4 | 252 | 252 | 249.3 | 249.3 | met on the schematic |
 | gm_tracking | at most 5 | % |  | 0.4507 | 0.444 | 0.4596 | 0.4803 | 0.4219 | 0.4525 | 0.4679 | 0.4756 | met on the schematic |
 | gm_tracking_2pct | at most 2 | % |  | 0.4507 | 0.444 | 0.4596 | 0.4803 | 0.4219 | 0.4525 | 0.4679 | 0.4756 | met on the schematic (stretch) |
-| supply_sensitivity | at most 2 | % | temp=0 / temp=27 / temp=70 | 0.07568 / 0.06697 / 0.05803 | 0.08294 / 0.07316 / 0.06263 | 0.06926 / 0.06206 / 0.05394 | 0.06469 / 0.05819 / 0.05096 | 0.08344 / 0.07304 / 0.0613 | 0.06908 / 0.06133 / 0.05269 | 0.0642 / 0.05732 / 0.04972 | 0.0642 / 0.05732 / 0.04972 | met on the schematic |
-| compliance | at most 1 | % |  | 0.04195 | 0.06095 | 0.04924 | 0.04916 | 0.04626 | 0.04563 | 0.03838 | 0.05323 | met on the schematic |
-| startup | at most 50 | us | ramp=0.001 / ramp=1e-06 | 0 / 6.643 | 0 / 6.299 | 0 / 5.088 | 0 / 6.005 | 0 / 10.63 | 0 / 13.62 | 0 / 16.98 | 0 / 5.79 | met on the schematic |
+| supply_sensitivity | at most 2 | % | temp=0 / temp=27 / temp=70 | 0.07568 / 0.06697 / 0.05802 | 0.08294 / 0.07316 / 0.06262 | 0.06926 / 0.06206 / 0.05394 | 0.06469 / 0.05819 / 0.05096 | 0.08344 / 0.07303 / 0.0613 | 0.06908 / 0.06133 / 0.05269 | 0.0642 / 0.05732 / 0.04972 | 0.0642 / 0.05732 / 0.04972 | met on the schematic |
+| compliance | at most 1 | % |  | 0.04194 | 0.06095 | 0.04924 | 0.04915 | 0.04626 | 0.04563 | 0.03838 | 0.05323 | met on the schematic |
+| startup | at most 50 | us | ramp=0.001 / ramp=1e-06 | 0 / 8.603 | 0 / 6.409 | 0 / 7.994 | 0 / 6.1 | 0 / 14.53 | 0 / 17.05 | 0 / 17.75 | 0 / 5.339 | met on the schematic |
 | quiescent | at most 2 | uA |  | 0.8685 | 0.5923 | 0.5575 | 0.9227 | 0.5493 | 0.5592 | 0.8892 | 0.7821 | held at tt only, not judged here |
 | stability | at most -3 | dB |  | -9.454 | -9.47 | -9.458 | -9.449 | -9.468 | -9.459 | -9.448 | -9.442 | met on the schematic |
 | loop_gain_dc | at least 0.2, at most 0.5 |  |  | 0.3359 | 0.3357 | 0.336 | 0.336 | 0.3357 | 0.336 | 0.336 | 0.3365 | met on the schematic |
-| startup_from_low | at most 50 | us |  | 5.229 | 7.504 | 3.188 | 13.52 | 3.688 | 3.329 | 4.455 | 5.593 | met on the schematic |
-| startup_from_high | at most 50 | us |  | 2.81 | 2.876 | 4.448 | 12.04 | 4.929 | 4.835 | 3.359 | 2.444 | met on the schematic |
-| startup_overshoot | at most 4 |  | ramp=0.001 / ramp=1e-06 | 1.023 / 1.101 | 1.022 / 4.266 | 1.018 / 1.874 | 1.006 / 2.273 | 1.038 / 1.752 | 1.022 / 1.697 | 1.007 / 1.114 | 1.022 / 1.563 | missed on the schematic |
+| startup_from_low | at most 50 | us |  | 5.229 | 7.506 | 3.188 | 13.5 | 3.688 | 3.329 | 4.461 | 5.592 | met on the schematic |
+| startup_from_high | at most 50 | us |  | 2.867 | 3.004 | 4.512 | 11.99 | 4.997 | 4.917 | 3.449 | 2.373 | met on the schematic |
+| startup_overshoot | at most 4 |  | ramp=0.001 / ramp=1e-06 | 1.017 / 1.101 | 1.021 / 3.597 | 1.018 / 1.604 | 1.005 / 2.055 | 1.031 / 1.752 | 1.022 / 1.697 | 1.005 / 1.114 | 1.022 / 1.563 | met on the schematic |

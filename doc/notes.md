@@ -60,7 +60,7 @@ Each gate bar carries its own NPC, and two bars 0.2 µm apart left NPC gaps unde
 
 ## Power-up surge
 
-With a 1 µs ramp every output peaked at 25 to 35 times its final current and stayed above twice that current for 1.1 to 1.4 µs. The pulls were not too strong: the release was slow. When the legs start to conduct the replica carries only a few nA, and with 36 µm² of gate on the sense node `enable` fell only after PG had run about 0.2 V past its final level. The sense diode and its copies are now W/L 0.5/2, twelve copies hold `enable` low once the core runs, and the PG pull-down (0.42/8.5) is weaker than the PC pull-down (0.7/8), so PG stays slightly ahead of PC without overshooting. A still weaker PG pull lets PC lead, and the charge that PC's fall couples through the replica cascode then releases the start-up too early at ss, 0 C, where t95 grew to 17 to 23 µs in trial runs. With the core extracted the peak is 2.94 times the final current at ff_hot and under 1.7 times elsewhere (sign-off run of 2026-12-25).
+With a 1 µs ramp every output peaked at 25 to 35 times its final current and stayed above twice that current for 1.1 to 1.4 µs. The pulls were not too strong: the release was slow. When the legs start to conduct the replica carries only a few nA, and with 36 µm² of gate on the sense node `enable` fell only after PG had run about 0.2 V past its final level. The sense diode and its copies are now W/L 0.5/2, twelve copies hold `enable` low once the core runs, and the PG pull-down (0.42/8.5) is weaker than the PC pull-down (0.7/8), so PG stays slightly ahead of PC without overshooting. A still weaker PG pull lets PC lead, and the charge that PC's fall couples through the replica cascode then releases the start-up too early at ss, 0 C, where t95 grew to 17 to 23 µs in trial runs. The PG pull-down was later lengthened to L 9 µm (next entry).
 
 ## Extracted core slows the testbenches
 
@@ -68,7 +68,7 @@ The extracted core holds 441 devices (every finger, the dummies and 86 strips) a
 
 ## Layout: PG and PC capacitance
 
-The extracted core puts 468 fF on PG and 402 fF on PC, over the plan's budget of 0.3 pF a net. Most of it is not wire: 396 fF of PG's couples to the sources and drains beside its own gate fingers, the fringe of 2880 µm of gate width in fingers of 40 µm. The start-up time, which the budget protects, stays at 13.6 µs at ss_cold against its 20 µs budget, so the layout was kept.
+The extracted core puts 468 fF on PG and 402 fF on PC, over the plan's budget of 0.3 pF a net. Most of it is not wire: 396 fF of PG's couples to the sources and drains beside its own gate fingers, the fringe of 2880 µm of gate width in fingers of 40 µm. The start-up time, which the budget protects, stays at 17.1 µs at ss_cold and 17.8 µs at the slowest crossing against its 20 µs budget (after the change in the next entry), so the layout was kept.
 
 ## Power-up surge at ff, 0 C, 1.98 V
 
