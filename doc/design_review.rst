@@ -27,7 +27,7 @@ First review
      - high
      - The start-up senses a replica leg (PMOS on PG under a cascode on PC) and pulls PG down directly, at least 2.5 µA at ss, 0 C, 1.6 V during a fast ramp. It also pulls PC down directly and injects into NG, and releases at 36% of the final current at tt (15 to 75% across the specification's ranges).
      - ``signoff sim signoff/gistral.toml startup --corner C --at ramp=R`` at every corner with both ramps, printing when PG and PC settle within 50 mV; ``startup_states`` from PG and PC at 0 V and at VDD.
-     - t95 at most 6.71 µs (ss_cold, 1 µs ramp); 0 with the 1 ms ramp, since the outputs are within 5% as the supply passes 1.6 V. From forced initial states, t95 is 1.2 to 14.3 µs (worst ff_hot from 0 V).
+     - On the first start-up, t95 at most 6.71 µs (ss_cold, 1 µs ramp); 0 with the 1 ms ramp, since the outputs are within 5% as the supply passes 1.6 V. From forced initial states, t95 was 1.2 to 14.3 µs (worst ff_hot from 0 V). The pull sizes and the release level were changed later for finding S5, which gives the present figures.
    * - R3
      - The ideal law UT·ln 8 sizes R(16) near 215 kΩ, which gives about 300 nA at tt, and count ratios alone mispredict the trimmed current by 0.6 to 1.3%.
      - medium
