@@ -112,7 +112,7 @@ The main commands:
 | `make crossings` | runs every bench once at the crossings of the specification's ranges and writes `doc/crossings.md` (outside CI) |
 | `make picture` | draws `doc/gistral_core_layout.png` from the layout |
 
-A whole `signoff run` took 87 s of wall time on 8 cores, measured in a CI run of `.ci/run` in a clean clone on 2026-12-25, well inside the 20 minutes allowed.
+A whole run of `.ci/run` took 10 min 21 s of wall time on 8 cores, in a clean clone with an empty HOME on 2026-12-25, inside the 30 minutes allowed. Of that, the macro's sign-off spent 508 s on its rows and 64 s on its planted fault, and the core's sign-off under a minute.
 
 ## Files
 
