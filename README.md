@@ -90,6 +90,8 @@ PG and PC are over their 0.3 pF budget. The capacitance figures are sums over `b
 
 ![gistral_core layout](doc/gistral_core_layout.png)
 
+The picture is generated from the layout by `doc/layout_picture.py` (`make picture`).
+
 - The PMOS rows sit at the top in one n-well. The unit halves run in the order dummy 1 2 A B 3 4 4 3 B A 2 1 dummy, with the cascode halves in a second row in the same order. Every half is six fingers of W 40 µm, and n-taps sit between all columns, since every p-diffusion must lie within 15 µm of a tap.
 - The NMOS array sits at the bottom right. MN1 is the centre of a 3 by 3 array of units with the eight units of MN2 around it and a ring of sixteen dummy units, and the two cascodes sit in a sixth column. Each unit is four fingers of W 10 µm, L 2 µm.
 - The trim array sits at the bottom left: 84 res_high_po strips with a dummy strip at each side, the fixed string and every segment split about the array's centre with segment 0 in the middle, and the five switches below the strips beside their pins.
