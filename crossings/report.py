@@ -68,7 +68,7 @@ def section(spec, config, kind, note):
         row = rows[name]
         status = table.get(row.get("about", name), {}).get("status", "not in the table")
         limit = table.get(row.get("about", name), {}).get("limit", "")
-        if row.get("corners") and "tt" in row["corners"] and len(row["corners"]) == 1:
+        if row.get("corners") == ["tt"]:
             status = "held at tt only, not judged here"
         figures, conditions = [], set()
         for corner in corners:

@@ -25,13 +25,13 @@ GRID = 0.005
 CONTACT = 0.17          # licon and mcon
 VIA = 0.15              # via1
 VIA2 = 0.20
-GATE_TO_CONTACT = 0.055
 DIFF_BEYOND_GATE = 0.29  # 0.06 enclosure past a contact placed 0.06 from the gate
 POLY_ENDCAP = 0.13
 BAR_GAP = 0.2
 HEAD = 2.0               # res_high_po contact, 0.19 by 2.0 um
 IMPLANT_MARGIN = 0.125
 NWELL_MARGIN = 0.18
+TAP_W = 0.41            # tap strips and rings
 
 
 def snap(value):
@@ -197,6 +197,34 @@ def tap(canvas, kind, x1, y1, x2, y2):
         canvas.box("met1", x1, y1, x2, y2)
 
 
+def tap_ring(canvas, kind, x1, y1, x2, y2):
+    """A tap ring whose outer edge is the box, with the side implants run its full height."""
+    implant = "psdm" if kind == "p" else "nsdm"
+    tap(canvas, kind, x1, y1, x2, y1 + TAP_W)
+    tap(canvas, kind, x1, y2 - TAP_W, x2, y2)
+    for x in (x1, x2 - TAP_W):
+        tap(canvas, kind, x, y1 + TAP_W + 0.3, x + TAP_W, y2 - TAP_W - 0.3)
+        canvas.box("met1", x, y1, x + TAP_W, y2)
+        canvas.box(implant, x - IMPLANT_MARGIN, y1, x + TAP_W + IMPLANT_MARGIN, y2)
+
+
+def tap_column(canvas, kind, x, rows, height, y1, y2):
+    """Taps centred on x beside each row of devices, strapped on met3 to the ring from y1 to y2.
+
+    Magic's full rules allow no diffusion 15 um or more from a tap of its kind, which a ring
+    alone cannot keep across a wide array.
+    """
+    left, right = x - TAP_W / 2, x + TAP_W / 2
+    for y in rows:
+        tap(canvas, kind, left, y, right, y + height)
+        canvas.via1(left, y + height / 2 - 0.2, right, y + height / 2 + 0.2)
+        canvas.via2(left, y + height / 2 - 0.2, right, y + height / 2 + 0.2)
+    for y in (y1, y2 - TAP_W):
+        canvas.via1(left, y, right, y + TAP_W)
+        canvas.via2(left, y, right, y + TAP_W)
+    canvas.box("met3", left, y1, right, y2)
+
+
 def write(layout, path):
     path = pathlib.Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -215,17 +243,16 @@ TRUNK = 0.4             # met2 trunk width
 TRUNK_PITCH = 0.8
 LEG_DRAIN = {"1": "p1", "2": "p2", "3": "p3", "4": "p4", "A": "pa", "B": "pb"}
 LEG_OUTPUT = {"1": "IOUT1", "2": "IOUT2", "3": "IOUT3", "4": "IOUT4", "A": "NG", "B": "PG"}
-TAP_W = 0.41
 
 
-def gate_pads(canvas, finger, bar, span_left, span_right, trunk_net, gap=0.3):
-    """Met1 pads on both overhangs of a gate bar, each with a via1 up to the met2 trunk over the bar."""
+def gate_pads(canvas, bar, span_left, span_right, via):
+    """Met1 pads on both overhangs of a gate bar, with a via1 up to a met2 trunk over the bar if asked."""
     bar_x1, bar_y1, bar_x2, bar_y2 = bar
     pads = []
     for x1, x2 in ((bar_x1, span_left - 0.2), (span_right + 0.2, bar_x2)):
         canvas.li_to_met1(x1, bar_y1, x2, bar_y2)
         pads.append((x1, x2))
-        if trunk_net:
+        if via:
             canvas.cuts("via", VIA, 0.17, x1, bar_y1, x2, bar_y2, 0.055, 0.085)
     return pads
 
@@ -267,13 +294,13 @@ def pmos_rows(canvas, x0, y0):
                 strip(canvas, x, tap_bottom, unit_y + 1)
             for x in cascode.strips:
                 strip(canvas, x, cascode_y + PMOS_FINGER_W - 1, tap_top + TAP_W)
-            for x1, x2 in gate_pads(canvas, unit, unit_bar, ux, ux + unit_span, None):
+            for x1, x2 in gate_pads(canvas, unit_bar, ux, ux + unit_span, False):
                 canvas.box("met1", x1 - 0.03, tap_bottom, x2 + 0.03, unit_bar[3])
-            for x1, x2 in gate_pads(canvas, cascode, cascode_bar, cx, cx + cascode_span, None):
+            for x1, x2 in gate_pads(canvas, cascode_bar, cx, cx + cascode_span, False):
                 canvas.box("met1", x1 - 0.03, cascode_bar[1], x2 + 0.03, tap_top + TAP_W)
             continue
-        gate_pads(canvas, unit, unit_bar, ux, ux + unit_span, "PG")
-        gate_pads(canvas, cascode, cascode_bar, cx, cx + cascode_span, "PC")
+        gate_pads(canvas, unit_bar, ux, ux + unit_span, True)
+        gate_pads(canvas, cascode_bar, cx, cx + cascode_span, True)
 
         # Join the unit drains and cascode sources at the leg's own middle trunk
         trunk = middle_net[LEG_DRAIN[leg]]
@@ -315,26 +342,12 @@ def pmos_rows(canvas, x0, y0):
 
     # Ring the well with taps
     ring_left, ring_right = x0 + 0.6, right + 2.6
-    tap(canvas, "n", ring_left, tap_bottom, ring_right, tap_bottom + TAP_W)
-    tap(canvas, "n", ring_left, tap_top, ring_right, tap_top + TAP_W)
-    tap(canvas, "n", ring_left, tap_bottom + TAP_W + 0.3, ring_left + TAP_W, tap_top - 0.3)
-    tap(canvas, "n", ring_right - TAP_W, tap_bottom + TAP_W + 0.3, ring_right, tap_top - 0.3)
-    for x in (ring_left, ring_right - TAP_W):
-        canvas.box("met1", x, tap_bottom, x + TAP_W, tap_top + TAP_W)
-        canvas.box("nsdm", x - IMPLANT_MARGIN, tap_bottom, x + TAP_W + IMPLANT_MARGIN, tap_top + TAP_W)
+    tap_ring(canvas, "n", ring_left, tap_bottom, ring_right, tap_top + TAP_W)
 
-    # Tap the well between columns, strapped to the ring on met3, since no p-diffusion may lie
-    # 15 um or more from an n-tap
+    # Tap the well between columns
     for column in range(1, columns):
-        x = left + column * PMOS_PITCH - TAP_W / 2
-        for y in (unit_y, cascode_y):
-            tap(canvas, "n", x, y, x + TAP_W, y + PMOS_FINGER_W)
-            canvas.via1(x, y + PMOS_FINGER_W / 2 - 0.2, x + TAP_W, y + PMOS_FINGER_W / 2 + 0.2)
-            canvas.via2(x, y + PMOS_FINGER_W / 2 - 0.2, x + TAP_W, y + PMOS_FINGER_W / 2 + 0.2)
-        for y in (tap_bottom, tap_top):
-            canvas.via1(x, y, x + TAP_W, y + TAP_W)
-            canvas.via2(x, y, x + TAP_W, y + TAP_W)
-        canvas.box("met3", x, tap_bottom, x + TAP_W, tap_top + TAP_W)
+        tap_column(canvas, "n", left + column * PMOS_PITCH, (unit_y, cascode_y), PMOS_FINGER_W, tap_bottom,
+                   tap_top + TAP_W)
     canvas.box("nwell", ring_left - NWELL_MARGIN, tap_bottom - NWELL_MARGIN, ring_right + NWELL_MARGIN,
                tap_top + TAP_W + NWELL_MARGIN)
 
@@ -427,10 +440,10 @@ def nmos_array(canvas, x0, y0):
             x = edges[column] + margin
             unit, bar = mos(canvas, "n", x, y, NMOS_W, length, NMOS_FINGERS, "bottom", margin - 0.15)
             if name == "d":
-                for x1, x2 in gate_pads(canvas, unit, bar, x, x + span, None):
+                for x1, x2 in gate_pads(canvas, bar, x, x + span, False):
                     canvas.box("met1", x1 - 0.03, bar[1], x2 + 0.03, y + 0.5)
                 continue
-            gate_pads(canvas, unit, bar, x, x + span, gate)
+            gate_pads(canvas, bar, x, x + span, True)
             bars[row, column] = (gate, bar)
 
             # Take drains up and sources down to their trunks
@@ -465,25 +478,12 @@ def nmos_array(canvas, x0, y0):
             ports[net] = ("met3", x1, top - 1.0, x2, top)
 
     # Ring the array with taps
-    tap(canvas, "p", ring_left, tap_bottom, ring_right + TAP_W, tap_bottom + TAP_W)
-    tap(canvas, "p", ring_left, tap_top, ring_right + TAP_W, tap_top + TAP_W)
-    for x in (ring_left, ring_right):
-        tap(canvas, "p", x, tap_bottom + TAP_W + 0.3, x + TAP_W, tap_top - 0.3)
-        canvas.box("met1", x, tap_bottom, x + TAP_W, tap_top + TAP_W)
-        canvas.box("psdm", x - IMPLANT_MARGIN, tap_bottom, x + TAP_W + IMPLANT_MARGIN, tap_top + TAP_W)
+    tap_ring(canvas, "p", ring_left, tap_bottom, ring_right + TAP_W, tap_top + TAP_W)
     canvas.box("met1", ring_left, tap_top, ring_right + TAP_W, top)
 
-    # Tap between columns, strapped to the ring on met3
+    # Tap between columns
     for edge in edges[1:-1]:
-        x1, x2 = edge - TAP_W / 2, edge + TAP_W / 2
-        for y in rows:
-            tap(canvas, "p", x1, y, x2, y + NMOS_W)
-            canvas.via1(x1, y + NMOS_W / 2 - 0.2, x2, y + NMOS_W / 2 + 0.2)
-            canvas.via2(x1, y + NMOS_W / 2 - 0.2, x2, y + NMOS_W / 2 + 0.2)
-        for y in (tap_bottom, tap_top):
-            canvas.via1(x1, y, x2, y + TAP_W)
-            canvas.via2(x1, y, x2, y + TAP_W)
-        canvas.box("met3", x1, tap_bottom, x2, tap_top + TAP_W)
+        tap_column(canvas, "p", edge, rows, NMOS_W, tap_bottom, tap_top + TAP_W)
 
     ports["VSS"] = ("met1", ring_left, tap_top, ring_right + TAP_W, top)
     ports["bbox"] = (x0, y0, ring_right + TAP_W + IMPLANT_MARGIN, top)
@@ -651,12 +651,7 @@ def trim_array(canvas, x0, y0, fixed=FIXED_UNITS, segments=SEGMENT_UNITS):
         ports[gate] = ("met2", pad_x1, y0, pad_x2, y0 + 0.5)
 
     # Ring the array and switches with substrate taps
-    tap(canvas, "p", x0 + EDGE, tap_bottom, right - EDGE, tap_bottom + TAP_W)
-    tap(canvas, "p", x0 + EDGE, tap_top, right - EDGE, tap_top + TAP_W)
-    for x in (x0 + EDGE, right - EDGE - TAP_W):
-        tap(canvas, "p", x, tap_bottom + TAP_W + 0.3, x + TAP_W, tap_top - 0.3)
-        canvas.box("met1", x, tap_bottom, x + TAP_W, tap_top + TAP_W)
-        canvas.box("psdm", x - IMPLANT_MARGIN, tap_bottom, x + TAP_W + IMPLANT_MARGIN, tap_top + TAP_W)
+    tap_ring(canvas, "p", x0 + EDGE, tap_bottom, right - EDGE, tap_top + TAP_W)
 
     # Bring VSS out on met2 at the bottom right corner
     canvas.via1(right - EDGE - 1.2, tap_bottom, right - EDGE - 0.2, tap_bottom + TAP_W)
