@@ -65,6 +65,32 @@ The crossings of the specification's ranges beyond the three corners (for exampl
 
 What is not met or not built yet is listed in `signoff/pending`, which CI prints.
 
+## Schematic against extracted
+
+The schematic figures come from `signoff sim signoff/gistral.toml function trim tracking compliance matching startup startup_states --schematic` of 2026-12-25, with the present design. The supply and loop testbenches probe MN1's and MN2's drains by their extracted names, so they no longer run on the schematic, and their schematic figures are those of the first macro's schematic sign-off run of 2026-12-25, whose core blocks are unchanged. The extracted figures are those of the Results table. A row is explained below when it moved by more than a tenth of its schematic margin to the nearest limit.
+
+| Row | Schematic | Extracted | Moved | A tenth of the margin |
+|---|---|---|---|---|
+| function_typical | 252.96 nA | 253.00 nA | +0.04 nA | 0.45 nA |
+| function_corners | 208.18 nA | 208.23 nA | +0.05 nA | 3.3 nA |
+| trimmed_mean | 247.33 nA | 247.34 nA | +0.01 nA | 0.48 nA |
+| gm_tracking | 0.447% | 0.460% | +0.013% | 0.46% |
+| supply_sensitivity | 0.071% (first macro) | 0.076% | +0.005% | 0.19% |
+| compliance | 0.046% | 0.051% | +0.005% | 0.095% |
+| matching, largest magnitude of 3σ | 3.28% | 2.95% | −0.33% | 0.27% |
+| startup | 12.85 µs | 17.05 µs | +4.20 µs | 3.7 µs |
+| quiescent | 0.697 µA | 0.696 µA | −0.001 µA | 0.13 µA |
+| stability | −9.47 dB (first macro) | −9.46 dB | +0.01 dB | 0.65 dB |
+| trimmed_mean_mismatch, lowest sample | 249.23 nA | 247.61 nA | −1.62 nA | 0.67 nA |
+| loop_gain_dc | 0.336 (first macro) | 0.336 | 0 | 0.014 |
+| startup_from_low | 12.99 µs | 12.70 µs | −0.29 µs | 3.7 µs |
+| startup_from_high | 9.31 µs | 10.55 µs | +1.24 µs | 4.1 µs |
+| startup_mismatch | 7.94 µs | 8.16 µs | +0.22 µs | 4.2 µs |
+| startup_overshoot | 3.10 | 2.63 | −0.47 | 0.09 |
+
+- matching and trimmed_mean_mismatch: the extracted core has 441 device instances against 40, so the same fixed seeds draw mismatch for other devices, and the samples are other parts. A 3σ taken from 50 samples has a standard error near 10% (1/sqrt(98)), which covers the move of 0.33%. Every trimmed mismatch sample stays within 1% of 250 nA.
+- startup and startup_overshoot: most of the extracted capacitance on PG and PC couples to VDD and to the legs' drains (see Budgets), which holds PG and PC up with the supply during the ramp. The surge is smaller, and at ss_cold the start-up has further to pull them. The same capacitance put from PG (478 fF) and PC (412 fF) to VDD in the schematic moved t95 at ss_cold from 12.85 to 16.08 µs and the peak at ff_hot from 3.10 to 2.85, in `signoff sim signoff/gistral.toml startup --schematic --samples 0 --at ramp=1e-6` runs in a scratch clone, which are not kept. Put to VSS instead, the same capacitance gave 8.01 µs and 3.35, so the direction of the coupling, not its size, sets the move.
+
 ## Budgets
 
 The plan sets a budget for each figure, inside its limit. The figures are from the same run unless a row says otherwise.

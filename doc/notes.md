@@ -48,7 +48,7 @@ The kit's notes say that Magic extracts a res_high_po body as its drawn length p
 
 ## Layout: LVS sees a missing strip
 
-A trim segment drawn with three strips instead of four fails LVS here (`xtrim/xrs2_0 is res_high_po W=0.69 L=27.2 in the schematic and W=0.69 L=20.4 in the layout`), because the series strips are merged and the merged length is compared. The kit's notes and the second design review expected LVS to pass such a slip. The strip-count test stays, since it names the segment and checks each strip, and the planted layout fault is the LVS failure.
+A trim segment drawn with three strips instead of four fails LVS here (`make check-layout` with the planted patch applied in a scratch clone, 2026-12-25: `xtrim/xrs2_0 is res_high_po W=0.69 L=27.2 in the schematic and W=0.69 L=20.4 in the layout`), because the series strips are merged and the merged length is compared. The kit's notes and the second design review expected LVS to pass such a slip. The strip-count test stays, since it names the segment and checks each strip, and the planted layout fault is the LVS failure.
 
 ## Layout: n-taps inside the PMOS rows
 
@@ -60,19 +60,19 @@ Each gate bar carries its own NPC, and two bars 0.2 µm apart left NPC gaps unde
 
 ## Power-up surge
 
-With a 1 µs ramp every output peaked at 25 to 35 times its final current and stayed above twice that current for 1.1 to 1.4 µs. The pulls were not too strong: the release was slow. When the legs start to conduct the replica carries only a few nA, and with 36 µm² of gate on the sense node `enable` fell only after PG had run about 0.2 V past its final level. The sense diode and its copies are now W/L 0.5/2, twelve copies hold `enable` low once the core runs, and the PG pull-down (0.42/8.5) is weaker than the PC pull-down (0.7/8), so PG stays slightly ahead of PC without overshooting. A still weaker PG pull lets PC lead, and the charge that PC's fall couples through the replica cascode then releases the start-up too early at ss, 0 C, where t95 grew to 17 to 23 µs in trial runs. The PG pull-down was later lengthened to L 9 µm (next entry).
+With a 1 µs ramp every output peaked at 25 to 35 times its final current and stayed above twice that current for 1.1 to 1.4 µs (schematic, as the second design review found it in the first macro's sign-off run). The pulls were not too strong: the release was slow. When the legs start to conduct the replica carries only a few nA, and with 36 µm² of gate on the sense node `enable` fell only after PG had run about 0.2 V past its final level. The sense diode and its copies are now W/L 0.5/2, twelve copies hold `enable` low once the core runs, and the PG pull-down (0.42/8.5) is weaker than the PC pull-down (0.7/8), so PG stays slightly ahead of PC without overshooting. A still weaker PG pull lets PC lead, and the charge that PC's fall couples through the replica cascode then releases the start-up too early at ss, 0 C, where t95 grew to 17 to 23 µs in schematic trial runs of `signoff sim signoff/gistral.toml startup` in a scratch clone, which are not kept. The PG pull-down was later lengthened to L 9 µm (next entry).
 
 ## Extracted core slows the testbenches
 
-The extracted core holds 441 devices (every finger, the dummies and 86 strips) and 481 capacitors, against 40 devices in the schematic, and the first sign-off run with it had not finished after 20 minutes. The transient testbenches had set a 20 ns or 50 ns print step, which also caps ngspice's internal step, so a 200 µs settling run took 10,000 steps. The function and trim testbenches now step at 200 ns (the 30 µs averages agree to all printed digits at tt), and the startup testbench steps at a two-thousandth of the ramp for slow ramps. The whole sign-off run of the macro then took 11 min 53 s.
+The extracted core holds 441 devices (every finger, the dummies and 86 strips) and 481 capacitors, against 40 devices in the schematic, and the first `signoff run signoff/gistral.toml` with it had not finished after 20 minutes. The transient testbenches had set a 20 ns or 50 ns print step, which also caps ngspice's internal step, so a 200 µs settling run took 10,000 steps. The function and trim testbenches now step at 200 ns (the 30 µs averages agree to all printed digits in ngspice runs of the function deck that signoff wrote for tt on the extracted core, run with either step), and the startup testbench steps at a two-thousandth of the ramp for slow ramps. The whole `signoff run signoff/gistral.toml` on the extracted core then took 11 min 53 s on 8 cores (2026-12-25, PG pull-down still at L 8.5 µm).
 
 ## Layout: PG and PC capacitance
 
-The extracted core puts 468 fF on PG and 402 fF on PC, over the plan's budget of 0.3 pF a net. Most of it is not wire: 396 fF of PG's couples to the sources and drains beside its own gate fingers, the fringe of 2880 µm of gate width in fingers of 40 µm. The start-up time, which the budget protects, stays at 17.1 µs at ss_cold and 17.8 µs at the slowest crossing against its 20 µs budget (after the change in the next entry), so the layout was kept.
+The extracted core puts 468 fF on PG and 402 fF on PC (sums over the netlist that `signoff extract signoff/gistral_core.toml gistral_core` wrote on 2026-12-25), over the plan's budget of 0.3 pF a net. Most of it is not wire: 396 fF of PG's couples to the sources and drains beside its own gate fingers, the fringe of 2880 µm of gate width in fingers of 40 µm. The start-up time, which the budget protects, stays at 17.1 µs at ss_cold (sign-off run on the extracted core) and 17.8 µs at the slowest crossing (`make crossings`, extracted core) against its 20 µs budget, after the change in the next entry,, so the layout was kept.
 
 ## Power-up surge at ff, 0 C, 1.98 V
 
-The first run of the crossings on the extracted core gave a peak of 4.27 times the final current at ff, 0 C, 1.98 V, res high with a 1 µs ramp, over the row startup_overshoot's limit of 4, although the three locked corners stayed under 2.94. There the enable pull-up is strongest and the final current lowest (201.5 nA), so the release comes late. Five variants of the start-up were run at that crossing and at the slowest start-up cases, all on the extracted core with a 1 µs ramp:
+The first run of the crossings on the extracted core gave a peak of 4.27 times the final current at ff, 0 C, 1.98 V, res high with a 1 µs ramp, over the row startup_overshoot's limit of 4, although the three locked corners stayed under 2.94. There the enable pull-up is strongest and the final current lowest (201.5 nA), so the release comes late. Five variants of the start-up were run at that crossing and at the slowest start-up cases, all on the extracted core with a 1 µs ramp, each as `signoff sim crossings/gistral.toml startup --corner ... --samples 0 --at ramp=1e-6` in a scratch clone on 2026-12-25. The first row comes from the sign-off run and the first crossings run before the change.
 
 | Variant | Peak at ff, 0 C, 1.98 V, high | Peak at ff_hot | t95 at ss_cold | t95 at ss, 70 C, 1.6 V, low |
 |---|---|---|---|---|
@@ -84,3 +84,7 @@ The first run of the crossings on the extracted core gave a peak of 4.27 times t
 | 12 copies, L 9 µm (now) | 3.60 | 2.63 | 17.1 µs | 17.8 µs |
 
 An earlier release (more copies) raises the peak, because PG is still falling fast when the start-up lets go, and a weaker PG pull lowers it at the cost of start-up time. The PG pull-down is now L 9 µm, which leaves 10% under the limit at the worst crossing and keeps t95 under the 20 µs budget. From the forced states t95 stays at most 13.5 µs over the same crossings.
+
+## Probes of inner nets tie the testbenches to one netlist
+
+The loop and supply testbenches read MN1's and MN2's drains, which the extracted core names `xref_n1` and `xref_n2` and the schematic `xref.n1` and `xref.n2`. Once the probes used the extracted names, a crossings run with `--schematic` stopped in those two testbenches with `RHS "v(xcore.xref_n2)*1e3" invalid`. The testbenches follow the extracted core, which every row simulates, so the schematic crossings in `doc/crossings.md` were run from the commit before the rename. A schematic run of those two testbenches needs the old names.
