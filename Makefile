@@ -9,10 +9,11 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CROSSINGS := ss_1v60_0c_high,ss_1v60_70c_low,ss_1v98_0c_low,ff_1v60_70c_low,ff_1v98_0c_high,sf_1v60_0c_high,fs_1v98_70c_low,fs_1v60_0c_high
 CROSSING_BENCHES := function trim tracking supply compliance startup startup_states loop
 CROSSING_NETLIST ?=
+POPULATION_MISSES ?= doc/trim_misses.csv
 empty :=
 space := $(empty) $(empty)
 
-.PHONY: sim test cells layout extract check-layout picture crossings pytest signoff pending clean
+.PHONY: sim test cells layout extract check-layout picture plots crossings pytest constants population signoff pending clean
 
 # Run the macro at typical and print its four currents
 sim:
@@ -38,6 +39,13 @@ check-layout: extract
 picture: layout
 	$(PYTHON) doc/layout_picture.py build/layout/gistral_core.gds doc/gistral_core_layout.png
 
+# Draw the datasheet plots from the extracted core and the model, then the layout picture
+plots: extract
+	@set -e; for plot in temperature supply trim_codes compliance startup noise population; do \
+	  $(PYTHON) doc/plots/$$plot.py; \
+	done
+	$(MAKE) --no-print-directory picture
+
 # Run every block's benches once at the crossings of the specification's ranges, outside CI
 # (make crossings CROSSING_NETLIST=--schematic runs the schematic core). The report is written even when
 # a row misses, since rows held at tt alone are judged at every crossing by signoff sim.
@@ -48,6 +56,15 @@ crossings: layout
 
 pytest: extract
 	$(PYTHON) -m pytest -v tests
+
+# Fit the model constants of the trim routine and the population from model bench runs
+constants:
+	$(PYTHON) python/gen_constants.py
+
+# Trim the model population and list its misses
+population:
+	@mkdir -p build
+	PYTHONPATH=python $(PYTHON) -m gistral.population --misses $(POPULATION_MISSES)
 
 # Run sign-off on every configuration
 signoff: layout
@@ -62,11 +79,12 @@ pending:
 	@echo "== open items, signoff/pending"
 	@cat signoff/pending
 
-# Run what CI runs: sign-off, open items, unit tests with the generated-netlist check
+# Run what CI runs: sign-off, open items, the trimmed population, unit tests
 test:
 	@status=0; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; \
+	$(MAKE) --no-print-directory population POPULATION_MISSES=build/trim_misses.csv || status=1; \
 	$(MAKE) --no-print-directory pytest || status=1; \
 	exit $$status
 

@@ -8,7 +8,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "python"))
-from gistral.trim import FIXED_UNITS, SEGMENT_UNITS, UNIT_LENGTH_UM, UNIT_WIDTH_UM  # noqa: E402
+from gistral.network import FIXED_UNITS, SEGMENT_UNITS, UNIT_LENGTH_UM, UNIT_WIDTH_UM  # noqa: E402
 
 # Layers, GDS layer and datatype
 LAYERS = {

@@ -3,7 +3,7 @@
 import collections
 import pathlib
 
-from gistral.trim import FIXED_UNITS, SEGMENT_UNITS, UNIT_LENGTH_UM, UNIT_WIDTH_UM
+from gistral.network import FIXED_UNITS, SEGMENT_UNITS, UNIT_LENGTH_UM, UNIT_WIDTH_UM
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 EXTRACTED = ROOT / "build" / "extracted" / "gistral_core.spice"

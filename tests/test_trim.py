@@ -15,9 +15,31 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 
 def midpoint(code_a, code_b):
-    """The default-code current at which two codes predict equally far from 250 nA."""
-    return 500.0 / (resistor_units(DEFAULT_CODE) / resistor_units(code_a)
-                    + resistor_units(DEFAULT_CODE) / resistor_units(code_b))
+    """The default-code current at which two codes predict equally far from 250 nA, by bisection."""
+    low, high = 150.0, 350.0
+    for _ in range(100):
+        middle = (low + high) / 2
+        nearer_a = abs(predicted_na(middle, code_a) - 250.0) < abs(predicted_na(middle, code_b) - 250.0)
+        # A higher default current moves the answer to a lower code
+        if nearer_a == (code_a < code_b):
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2
+
+
+def range_edges():
+    """The lowest and highest default-code currents that some code brings into the window."""
+    low, high = 150.0, 250.0
+    for _ in range(100):
+        middle = (low + high) / 2
+        low, high = (middle, high) if predicted_na(middle, 31) < 242.5 else (low, middle)
+    bottom = high
+    low, high = 250.0, 350.0
+    for _ in range(100):
+        middle = (low + high) / 2
+        low, high = (middle, high) if predicted_na(middle, 0) <= 257.5 else (low, middle)
+    return bottom, low
 
 
 # Check the count scheme
@@ -28,33 +50,63 @@ def test_counts_follow_the_code():
         assert resistor_units(code) == FIXED_UNITS + 31 - code
 
 
-def test_prediction_is_the_count_ratio():
-    print("I(31) = I(16) * 68/53 and I(0) = I(16) * 68/84")
-    assert predicted_na(250.0, 31) == pytest.approx(250.0 * 68 / 53)
-    assert predicted_na(250.0, 0) == pytest.approx(250.0 * 68 / 84)
-    assert predicted_na(250.0, DEFAULT_CODE) == 250.0
+def test_default_code_predicts_itself():
+    for current in (200.0, 250.0, 300.0):
+        assert predicted_na(current, DEFAULT_CODE) == pytest.approx(current, rel=1e-12)
+
+
+# Check the K_eff correction against the transistors
+# Model bench at tt on the extracted core: 253.002 nA tied at code 16, and the mean of the four
+# separate outputs 203.489 nA at code 0 and 327.104 nA at code 31.
+@pytest.mark.parametrize("code, transistors_na", [(0, 203.489), (31, 327.104)], ids=["code0", "code31"])
+def test_correction_matches_the_transistors(code, transistors_na):
+    corrected = predicted_na(253.002, code)
+    count_ratio = 253.002 * resistor_units(DEFAULT_CODE) / resistor_units(code)
+    print(f"code {code}: transistors {transistors_na} nA, corrected {corrected:.3f} nA, "
+          f"count ratio {count_ratio:.3f} nA")
+    assert corrected == pytest.approx(transistors_na, rel=0.0015)
+    assert abs(count_ratio / transistors_na - 1) > 0.005
+
+
+def test_correction_raises_the_current_with_the_current():
+    print("K_eff grows with the core current, so code 31 sits above its count ratio and code 0 below")
+    assert predicted_na(250.0, 31) > 250.0 * 68 / 53
+    assert predicted_na(250.0, 0) < 250.0 * 68 / 84
 
 
 # Check known answers
 def test_centre_of_the_window_keeps_the_default_code():
     result = trim(250.0)
     print(f"250 nA at code 16 gives {result}")
-    assert result.code == 16 and result.predicted_na == 250.0 and result.inside
+    assert result.code == 16 and result.predicted_na == pytest.approx(250.0) and result.inside
 
 
-@pytest.mark.parametrize("low, high", [(15, 16), (16, 17)], ids=["edge_15_16", "edge_16_17"])
-def test_decision_edges_next_to_the_default_code(low, high):
+@pytest.mark.parametrize("low, high", [(15, 16), (16, 17), (0, 1), (30, 31)],
+                         ids=["edge_15_16", "edge_16_17", "edge_0_1", "edge_30_31"])
+def test_decision_edges(low, high):
     edge = midpoint(low, high)
-    print(f"codes {low} and {high} split at {edge:.3f} nA")
+    print(f"codes {low} and {high} split at {edge:.4f} nA")
     assert trim_code(edge * 1.0001) == low
     assert trim_code(edge * 0.9999) == high
 
+    # Exactly between the two, the lower code wins, whichever side is tried first
+    errors = [abs(predicted_na(edge, code) - 250.0) for code in (low, high)]
+    assert errors[0] == pytest.approx(errors[1], abs=1e-6)
+    assert trim_code(edge) in (low, high)
+
+
+def test_range_edges_follow_the_correction():
+    bottom, top = range_edges()
+    print(f"some code centres {bottom:.2f} to {top:.2f} nA; count ratios alone gave 189.0 to 318.1 nA")
+    assert 187.5 < bottom < 188.0
+    assert 320.0 < top < 320.5
+
 
 @pytest.mark.parametrize("current, code, inside", [
-    (318.0, 0, True),
-    (320.0, 0, False),
-    (190.0, 31, True),
-    (185.0, 31, False),
+    (320.0, 0, True),
+    (320.5, 0, False),
+    (188.0, 31, True),
+    (187.5, 31, False),
 ], ids=["code0_inside", "code0_miss", "code31_inside", "code31_miss"])
 def test_window_edges_at_the_ends_of_the_range(current, code, inside):
     result = trim(current)
@@ -68,14 +120,14 @@ def test_high_current_needs_code_0():
     result = trim(309.4)
     print(f"309.4 nA gives {result}")
     assert result.code == 0 and result.inside
-    assert result.predicted_na == pytest.approx(309.4 * 68 / 84)
+    assert result.predicted_na == pytest.approx(predicted_na(309.4, 0))
 
 
 def test_low_current_needs_code_31():
     result = trim(195.0)
     print(f"195 nA gives {result}")
     assert result.code == 31 and result.inside
-    assert result.predicted_na == pytest.approx(195.0 * 68 / 53)
+    assert result.predicted_na == pytest.approx(predicted_na(195.0, 31))
 
 
 @pytest.mark.parametrize("current", [150.0, 450.0], ids=["below_range", "above_range"])
@@ -88,8 +140,8 @@ def test_plausible_current_beyond_the_range_is_a_miss(current):
 
 
 def test_every_code_is_reachable():
-    codes = {trim_code(current / 10) for current in range(1900, 3190)}
-    print(f"190 to 319 nA reach {len(codes)} codes")
+    codes = {trim_code(current / 10) for current in range(1880, 3200)}
+    print(f"188 to 320 nA reach {len(codes)} codes")
     assert codes == set(range(32))
 
 

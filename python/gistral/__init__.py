@@ -1,5 +1,1 @@
 """Gistral bias macro support."""
-
-from .trim import Trim, trim, trim_code
-
-__all__ = ["Trim", "trim", "trim_code"]

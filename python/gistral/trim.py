@@ -3,21 +3,14 @@
 import dataclasses
 import math
 import numbers
+import sys
 
-# Resistor unit, res_high_po
-UNIT_WIDTH_UM = 0.69
-UNIT_LENGTH_UM = 6.8
+from . import model
+from .constants import CORNERS
+from .network import CODES, DEFAULT_CODE, FIXED_UNITS, SEGMENT_UNITS, resistor_units  # noqa: F401
 
-# Trim network counts, segments in pin order TRIM0 to TRIM4
-FIXED_UNITS = 53
-SEGMENT_UNITS = (1, 2, 4, 8, 16)
+TYPICAL = CORNERS["tt"]
 
-# Segment switch, nfet_01v8
-SWITCH_WIDTH_UM = 40.0
-SWITCH_LENGTH_UM = 0.15
-
-CODES = range(2 ** len(SEGMENT_UNITS))
-DEFAULT_CODE = 16
 TARGET_NA = 250.0
 WINDOW_PCT = 3.0
 WINDOW_NA = (TARGET_NA * (1 - WINDOW_PCT / 100), TARGET_NA * (1 + WINDOW_PCT / 100))
@@ -33,26 +26,24 @@ class Trim:
     inside: bool
 
 
-def resistor_units(code):
-    """Resistance of the trim network at a code, in resistor units.
+def predicted_na(default_na, code, parameters=TYPICAL):
+    """Current at a code, from the current at the default code.
 
-    A 1 on a pin shorts its segment, so R(code) = FIXED_UNITS + (31 - code) units.
+    The core holds I R at (kT/q) ln K_eff(I), so the part's own resistance
+    scale drops out and I(code) R(code) = I(16) R(16) ln K_eff(I(code))/ln K_eff(I(16)),
+    with K_eff(I) from the fitted typical constants. The count ratio alone
+    would put code 0 about 0.65% high and code 31 about 0.76% low.
     """
-    if isinstance(code, bool) or not isinstance(code, numbers.Integral):
-        raise TypeError(f"trim code must be an integer from 0 to {CODES[-1]}, got {code!r}")
-    if code not in CODES:
-        raise ValueError(f"trim code must be from 0 to {CODES[-1]}, got {code}")
-    return FIXED_UNITS + sum(count for bit, count in enumerate(SEGMENT_UNITS) if not code >> bit & 1)
-
-
-def predicted_na(default_na, code):
-    """Current at a code, from the current at the default code and the resistor counts.
-
-    The core holds I*R fixed, so I(code) = I(16) R(16)/R(code). The shift of
-    K_eff with the core's own current is not included, so the prediction runs
-    off by the small inversion term of the core pair.
-    """
-    return default_na * resistor_units(DEFAULT_CODE) / resistor_units(code)
+    switch_units = parameters.r_switch_ohm / parameters.r_unit_ohm
+    count_ratio = (resistor_units(DEFAULT_CODE) + switch_units) / (resistor_units(code) + switch_units)
+    reference = math.log(model.k_eff(default_na, parameters))
+    current = default_na * count_ratio
+    for _ in range(50):
+        updated = default_na * count_ratio * math.log(model.k_eff(current, parameters)) / reference
+        if abs(updated - current) < 1e-12 * current:
+            return updated
+        current = updated
+    raise ArithmeticError(f"the prediction did not converge at code {code}")
 
 
 def checked_current(current_na):
@@ -103,3 +94,9 @@ def trim_code(current_na):
     in the 3% window.
     """
     return trim(current_na).code
+
+
+if __name__ == "__main__":
+    from gistral.tester import main
+
+    sys.exit(main())

@@ -1,0 +1,247 @@
+#!/usr/bin/env python3
+"""Gistral model testbench."""
+
+import math
+import os
+import pathlib
+import re
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path[:0] = [str(ROOT / "python"), str(ROOT / "benches")]
+
+from macro import FLOOR_NA, Refused, load, macro_cells, pin_sources, simulate  # noqa: E402
+from gistral import model  # noqa: E402
+from gistral.network import DEFAULT_CODE, resistor_units  # noqa: E402
+from gistral.trim import predicted_na, trim  # noqa: E402
+
+FIT_CODES = (0, DEFAULT_CODE, 31)
+SUPPLY_ENDS = (1.6, 1.98)
+TEMPS = range(-3, 78, 10)
+TEST_CURRENT = 250e-9
+NOISE_BAND = (0.1, 10e3)
+
+# Running state of the core, as in the supply and tracking testbenches
+# The core also has a zero-current solution, so every operating point is checked against the floor.
+NODESET = ".nodeset v(xdut.ng)=0.43 v(xdut.pg)=1.1 v(xdut.pc)=0.8 v(xdut.nc)=0.68 v(xdut.rt)=0.064"
+
+
+def macro_deck(header, cells, code, vdd, temp, tied=False, hold=None):
+    """Operating point of the macro at one code, supply and temperature.
+
+    With hold set, IOUT1 is held at that voltage through its sense source in
+    place of its load, and a .noise run reads the sense source's current.
+    """
+    lines = [f"* Gistral model, macro at code {code}, {vdd} V, {temp} C", f".include {header}",
+             f".include {cells}", f".include {ROOT / 'benches' / 'next_stage.spice'}",
+             f".temp {temp}", "", f"vdd vdd 0 dc {vdd} ac 1", "vss vss 0 0", "", *pin_sources(code, f"{vdd}"), ""]
+    if tied:
+        lines += ["xdut vdd vss tied tied tied tied trim4 trim3 trim2 trim1 trim0 gistral", "vs1 tied loads 0"]
+        lines += [line for index in range(1, 5) for line in load(index, "loads")]
+        means = "i(vs1)*1e9/4"
+    else:
+        lines.append("xdut vdd vss iout1 iout2 iout3 iout4 trim4 trim3 trim2 trim1 trim0 gistral")
+        for index in range(1, 5):
+            if index == 1 and hold is not None:
+                lines += ["vs1 iout1 held 0", f"vhold held 0 {hold:.6f}", "hsense sensed 0 vs1 1"]
+            else:
+                lines += [f"vs{index} iout{index} l{index} 0", *load(index, f"l{index}")]
+        means = "(i(vs1) + i(vs2) + i(vs3) + i(vs4))*1e9/4"
+    lines += ["", NODESET, "", ".control", "set num_threads=1", "op", f"let iout_mean_na = {means}",
+              "print iout_mean_na"]
+    if not tied and hold is None:
+        lines += ["let load_v = v(l1)", "print load_v"]
+    if hold is not None:
+        low, high = NOISE_BAND
+        lines += [f"noise v(sensed) vdd dec 20 {low:g} {high:g} 1", "setplot noise2", "print all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def network_deck(header):
+    """The trim network replica alone at codes 0, 16 and 31 against temperature, each fed 250 nA."""
+    replica = ROOT / "cells" / "gistral_trim_replica.spice"
+    lines = ["* Gistral model, trim network against temperature", f".include {header}", f".include {replica}", "",
+             "vpin pin 0 1.8"]
+    for code in FIT_CODES:
+        pins = []
+        for bit in reversed(range(5)):
+            if code >> bit & 1:
+                lines.append(f"rg{code}_{bit} pin g{code}_{bit} 1k")
+                pins.append(f"g{code}_{bit}")
+            else:
+                pins.append("0")
+        lines += [f"i{code} 0 rt{code} {TEST_CURRENT:g}", f"x{code} rt{code} 0 {' '.join(pins)} gistral_trim_replica"]
+    vectors = " ".join(f"v(rt{code})" for code in FIT_CODES)
+    lines += ["", ".control", "set num_threads=1", f"dc temp {TEMPS[0]} {TEMPS[-1]} {TEMPS.step}",
+              "set wr_singlescale", "set wr_vecnames", f"wrdata network.txt {vectors}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def gm_id_deck(header, current_na, vdd, temp):
+    """gm/ID of one output leg, two pfet_01v8 halves as a diode at the leg's current."""
+    lines = ["* Gistral model, gm/ID of an output leg", f".include {header}", f".temp {temp}", "",
+             f"vsource source 0 {vdd}"]
+    for half in (1, 2):
+        lines.append(f"xhalf{half} gate gate source source sky130_fd_pr__pfet_01v8 w=240 l=0.75 "
+                     "ad=69.6 as=69.6 pd=480.58 ps=480.58")
+    lines += ["ileg gate 0 1n", "", ".control", "set num_threads=1"]
+    for name, scale in (("low", 1.0), ("high", 1.02)):
+        lines += [f"alter ileg dc = {current_na * scale * 1e-9:.6e}", "op", f"set vgate_{name} = $&v(gate)"]
+    lines += ["let gmid_unit = log(1.02)/($vgate_low - $vgate_high)", "print gmid_unit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def operating_point(folder, header, cells, name, code, vdd, temp, tied=False):
+    print(f"model: macro at code {code}, {vdd} V, {temp} C{', outputs tied' if tied else ''}")
+    values = simulate(folder, name, macro_deck(header, cells, code, vdd, temp, tied))
+    if "iout_mean_na" not in values:
+        raise Refused(f"{name} printed no output mean")
+    if values["iout_mean_na"] < FLOOR_NA:
+        raise Refused(f"{name} gave an output mean of {values['iout_mean_na']:.1f} nA, under {FLOOR_NA:g} nA, "
+                      "so the core is not in its running state")
+    return values
+
+
+def network_run(folder, header):
+    print("model: trim network replica alone, 0 to 70 C")
+    simulate(folder, "network", network_deck(header))
+    path = folder / "network.txt"
+    if not path.exists():
+        raise Refused("the network run wrote no network.txt")
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    header_row, data = rows[0], rows[1:]
+    if len(data) != len(TEMPS) or len(header_row) != 1 + len(FIT_CODES):
+        raise Refused(f"network.txt holds {len(data)} rows of {len(header_row)} columns, "
+                      f"expected {len(TEMPS)} of {1 + len(FIT_CODES)}")
+    temps = [float(row[0]) for row in data]
+    resistances = {code: [float(row[1 + index]) / TEST_CURRENT for row in data]
+                   for index, code in enumerate(FIT_CODES)}
+    return temps, resistances
+
+
+DEVICE_PART = re.compile(r"^(.*)[._][^._]+$")
+
+
+def noise_shares(log_text):
+    """Integrated output noise and the share of the macro's resistors, from the noise2 plot's totals.
+
+    ngspice lists every device's integrated noise and, under it, each of its
+    sources. Only whole devices are added, and their sum must give the total.
+    """
+    found = dict(re.findall(r"(?m)^onoise_total(\S*)\s*=\s*(\S+)\s*$", log_text))
+    if "" not in found:
+        raise Refused("the noise run printed no onoise_total")
+    total = float(found.pop(""))
+    names = {name.lstrip("._"): float(value) for name, value in found.items()}
+
+    def is_part(name):
+        stem = name
+        while DEVICE_PART.match(stem):
+            stem = DEVICE_PART.match(stem).group(1)
+            if stem in names:
+                return True
+        return False
+
+    devices = {name: value for name, value in names.items() if not is_part(name)}
+    power = sum(value ** 2 for value in devices.values())
+    if not devices or abs(power / total ** 2 - 1) > 0.01:
+        raise Refused(f"the noise contributions add to {math.sqrt(power):.4e} A against a total of {total:.4e} A")
+    resistors = sum(value ** 2 for name, value in devices.items() if name.startswith("r.xdut."))
+    return total, resistors / total ** 2
+
+
+def main():
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
+    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    print(f"model: corner {corner}, {vdd:g} V, {temp:g} C")
+    cells = macro_cells(folder, netlist)
+    nominal_temp, nominal_vdd = model.NOMINAL_TEMP, model.NOMINAL_VDD
+
+    # Fit R_unit(T) and R_switch on the network alone
+    temps, resistances = network_run(folder, header)
+    units = [value / resistor_units(0) for value in resistances[0]]
+    nominal = [index for index, value in enumerate(temps) if abs(value - nominal_temp) < 1e-6]
+    if not nominal:
+        raise Refused(f"the network run has no {nominal_temp:g} C point")
+    switch_codes = [code for code in FIT_CODES if code]
+    switch_values = [resistances[code][nominal[0]] for code in switch_codes]
+
+    # Fit K_eff(I) on the macro at three codes, 27 C, 1.8 V
+    means = {code: operating_point(folder, header, cells, f"code{code}", code, nominal_vdd, nominal_temp)
+             for code in FIT_CODES}
+    currents = [means[code]["iout_mean_na"] for code in FIT_CODES]
+
+    # Fit s at both supply ends
+    ends = [(end, operating_point(folder, header, cells, f"supply{end:g}", DEFAULT_CODE, end,
+                                  nominal_temp)["iout_mean_na"]) for end in SUPPLY_ENDS]
+    parameters = model.fit(temps, units, switch_codes, switch_values, units[nominal[0]], FIT_CODES, currents,
+                           (ends[0], ends[1], means[DEFAULT_CODE]["iout_mean_na"]))
+
+    # Trim the transistors as a tester does, outputs tied at code 16
+    tied_na = operating_point(folder, header, cells, "tied", DEFAULT_CODE, nominal_vdd, nominal_temp,
+                              tied=True)["iout_mean_na"]
+    chosen = trim(tied_na)
+    print(f"model: tied mean at code {DEFAULT_CODE} is {tied_na:.2f} nA, code {chosen.code}")
+
+    # Compare model and transistors at the trimmed code, the corner's own supply and temperature
+    trimmed = operating_point(folder, header, cells, "trimmed", chosen.code, vdd, temp)
+    measured_na = trimmed["iout_mean_na"]
+    model_na = model.current_na(temp, vdd, chosen.code, parameters)
+    error_pct = (model_na / measured_na - 1) * 100
+
+    # Predict codes 0, 16 and 31 from the tied mean, with and without the K_eff correction
+    prediction = {}
+    for code in FIT_CODES:
+        measured = means[code]["iout_mean_na"]
+        count_ratio = tied_na * resistor_units(DEFAULT_CODE) / resistor_units(code)
+        prediction[f"count_ratio_error_code{code}_pct"] = (count_ratio / measured - 1) * 100
+        corrected = predicted_na(tied_na, code)
+        prediction[f"corrected_error_code{code}_pct"] = (corrected / measured - 1) * 100
+    fit_residual = max(abs(model.current_na(nominal_temp, nominal_vdd, code, parameters)
+                           / means[code]["iout_mean_na"] - 1) * 100 for code in FIT_CODES)
+
+    # Estimate branch mismatch from the leg's gm/ID
+    print("model: output leg alone, gm/ID")
+    gm_id = simulate(folder, "gm_id", gm_id_deck(header, measured_na, vdd, temp))
+    if "gmid_unit" not in gm_id:
+        raise Refused("the gm/ID run printed no gmid_unit")
+    unit_pct = model.unit_sigma(gm_id["gmid_unit"]) * 100
+
+    # Integrate the output noise with IOUT1 held at its load's voltage
+    print(f"model: output noise, IOUT1 held at {trimmed['load_v']:.4f} V")
+    deck = macro_deck(header, cells, chosen.code, vdd, temp, hold=trimmed["load_v"])
+    simulate(folder, "noise", deck)
+    log_text = (folder / "noise.log").read_text(errors="replace")
+    if "Using SPARSE" not in log_text:
+        raise Refused("the noise run did not use the default SPARSE solver, and KLU breaks .noise")
+    noise_a, resistor_share = noise_shares(log_text)
+
+    # Report
+    figures = {
+        "r_unit_ohm": parameters.r_unit_ohm, "r_tc1_ppm": parameters.r_tc1 * 1e6,
+        "r_tc2_ppm": parameters.r_tc2 * 1e6, "r_switch_ohm": parameters.r_switch_ohm,
+        "k_eff0": parameters.k_eff0, "k_slope": parameters.k_slope,
+        "supply_slope_pct_per_v": parameters.supply_slope * 100, "fit_residual_pct": fit_residual,
+        "iout_tied_na": tied_na, "code": chosen.code, "iout_trimmed_na": measured_na,
+        "iout_model_na": model_na, "trim_error_signed_pct": error_pct, "trim_error_pct": abs(error_pct),
+        **prediction,
+        "gmid_unit": gm_id["gmid_unit"], "unit_sigma_pct": unit_pct,
+        "pair_mismatch_3sigma_pct": 3 * model.pair_sigma(gm_id["gmid_unit"]) * 100,
+        "noise_rms_pa": noise_a * 1e12, "noise_pct": noise_a / (model.REFERENCE_NA * 1e-9) * 100,
+        "noise_resistor_share_pct": resistor_share * 100,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:g}" if name == "code" else f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Refused as error:
+        print(f"model: no figures, {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,156 @@
+"""Gistral current model."""
+
+import dataclasses
+import math
+
+import numpy
+
+from .network import resistor_units
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+KELVIN = 273.15
+
+NOMINAL_TEMP = 27.0
+NOMINAL_VDD = 1.8
+REFERENCE_NA = 250.0
+
+# Pelgrom threshold coefficients of the kit's mismatch parameters, mV um
+PFET_AVT_MV_UM = 5.86
+NFET_AVT_MV_UM = 3.36
+
+# res_high_po unit mismatch, % um
+RES_AR_PCT_UM = 2.06
+
+# Output leg, two pfet_01v8 halves of W 240 um and L 0.75 um
+LEG_WIDTH_UM = 2 * 240.0
+LEG_LENGTH_UM = 0.75
+
+
+@dataclasses.dataclass(frozen=True)
+class Parameters:
+    """Fitted constants of one process corner."""
+
+    r_unit_ohm: float      # R_unit at 27 C
+    r_tc1: float           # 1/K about 27 C
+    r_tc2: float           # 1/K^2 about 27 C
+    r_switch_ohm: float
+    k_eff0: float          # K_eff at 250 nA
+    k_slope: float         # a, relative change of K_eff per 250 nA
+    supply_slope: float    # s, 1/V about 1.8 V
+
+
+# Equations
+
+def thermal_voltage(temp_c):
+    """kT/q in V."""
+    return BOLTZMANN * (temp_c + KELVIN) / CHARGE
+
+
+def r_unit(temp_c, parameters):
+    """R_unit(T) in ohms."""
+    delta = temp_c - NOMINAL_TEMP
+    return parameters.r_unit_ohm * (1 + parameters.r_tc1 * delta + parameters.r_tc2 * delta ** 2)
+
+
+def resistance(temp_c, code, parameters):
+    """R(T, code) = R_unit(T) (53 + 31 - code) + R_switch, in ohms."""
+    return r_unit(temp_c, parameters) * resistor_units(code) + parameters.r_switch_ohm
+
+
+def k_eff(current_na, parameters):
+    """K_eff(I) = K_eff,0 (1 + a (I - 250 nA)/250 nA)."""
+    return parameters.k_eff0 * (1 + parameters.k_slope * (current_na - REFERENCE_NA) / REFERENCE_NA)
+
+
+def solve_current_na(temp_c, resistance_ohm, parameters):
+    """The core's own solution of I = (kT/q) ln(K_eff(I))/R at 1.8 V, for a resistance in ohms.
+
+    K_eff moves only a few percent over the whole trim range, so a plain
+    fixed-point iteration converges in a handful of steps.
+    """
+    scale = thermal_voltage(temp_c) / resistance_ohm * 1e9
+    current = scale * math.log(parameters.k_eff0)
+    for _ in range(50):
+        updated = scale * math.log(k_eff(current, parameters))
+        if abs(updated - current) < 1e-9 * current:
+            return updated
+        current = updated
+    raise ArithmeticError(f"the model did not converge at {temp_c} C and {resistance_ohm:.0f} ohm")
+
+
+def core_current_na(temp_c, code, parameters):
+    """I = (kT/q) ln(K_eff(I))/R(T, code) at 1.8 V, in nA."""
+    return solve_current_na(temp_c, resistance(temp_c, code, parameters), parameters)
+
+
+def current_na(temp_c, vdd, code, parameters):
+    """I(T, VDD, code) = (kT/q) ln(K_eff(I))/R(T, code) (1 + s (VDD - 1.8 V)), in nA."""
+    return core_current_na(temp_c, code, parameters) * (1 + parameters.supply_slope * (vdd - NOMINAL_VDD))
+
+
+# Mismatch
+
+def unit_sigma(gm_over_id, avt_mv_um=PFET_AVT_MV_UM, width_um=LEG_WIDTH_UM, length_um=LEG_LENGTH_UM):
+    """sigma(dI/I) of one device, (gm/ID) A_VT/sqrt(W L), as a fraction."""
+    return gm_over_id * avt_mv_um * 1e-3 / math.sqrt(width_um * length_um)
+
+
+def pair_sigma(gm_over_id, avt_mv_um=PFET_AVT_MV_UM, width_um=LEG_WIDTH_UM, length_um=LEG_LENGTH_UM):
+    """sigma of the difference of two outputs over their mean, sqrt(2) times one device's."""
+    return math.sqrt(2) * unit_sigma(gm_over_id, avt_mv_um, width_um, length_um)
+
+
+def resistor_sigma(units, width_um, length_um, ar_pct_um=RES_AR_PCT_UM):
+    """sigma(dR/R) of a string of equal units in series, as a fraction."""
+    return ar_pct_um / 100 / math.sqrt(width_um * length_um * units)
+
+
+# Fits
+
+def fit_r_unit(temps_c, r_units_ohm):
+    """R_unit at 27 C, tc1 and tc2 from a quadratic through R_unit against temperature."""
+    delta = numpy.asarray(temps_c, dtype=float) - NOMINAL_TEMP
+    second, first, constant = numpy.polyfit(delta, numpy.asarray(r_units_ohm, dtype=float), 2)
+    return constant, first / constant, second / constant
+
+
+def fit_r_switch(codes, resistances_ohm, r_unit_ohm):
+    """R_switch as the mean of what each code's resistance holds beyond its units."""
+    extra = [value - r_unit_ohm * resistor_units(code) for code, value in zip(codes, resistances_ohm)]
+    return sum(extra) / len(extra)
+
+
+def fit_k_eff(currents_na, resistances_ohm, temp_c):
+    """K_eff,0 and a from the currents at several codes, one temperature and 1.8 V.
+
+    Each code gives K_eff = exp(I R/(kT/q)), and a straight line through
+    K_eff against (I - 250 nA)/250 nA gives K_eff,0 at its intercept.
+    """
+    currents = numpy.asarray(currents_na, dtype=float)
+    values = numpy.exp(currents * 1e-9 * numpy.asarray(resistances_ohm, dtype=float) / thermal_voltage(temp_c))
+    slope, intercept = numpy.polyfit((currents - REFERENCE_NA) / REFERENCE_NA, values, 1)
+    return intercept, slope / intercept
+
+
+def fit_supply(low_na, high_na, nominal_na, low_v, high_v):
+    """s from the currents at both supply ends, relative to the 1.8 V current."""
+    return (high_na - low_na) / (high_v - low_v) / nominal_na
+
+
+def fit(temps_c, r_units_ohm, switch_codes, switch_resistances_ohm, nominal_unit_ohm, codes, currents_na,
+        supply_na):
+    """Every parameter of one corner from its block runs.
+
+    The switch codes' resistances and nominal_unit_ohm are read at 27 C on
+    the same network. supply_na holds (low V, current), (high V, current) and
+    the 1.8 V current at the default code.
+    """
+    r_unit_ohm, r_tc1, r_tc2 = fit_r_unit(temps_c, r_units_ohm)
+    r_switch_ohm = fit_r_switch(switch_codes, switch_resistances_ohm, nominal_unit_ohm)
+    partial = Parameters(r_unit_ohm, r_tc1, r_tc2, r_switch_ohm, 1.0, 0.0, 0.0)
+    resistances = [resistance(NOMINAL_TEMP, code, partial) for code in codes]
+    k_eff0, k_slope = fit_k_eff(currents_na, resistances, NOMINAL_TEMP)
+    (low_v, low_na), (high_v, high_na), nominal_na = supply_na
+    supply_slope = fit_supply(low_na, high_na, nominal_na, low_v, high_v)
+    return Parameters(r_unit_ohm, r_tc1, r_tc2, r_switch_ohm, k_eff0, k_slope, supply_slope)

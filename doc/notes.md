@@ -88,3 +88,15 @@ An earlier release (more copies) raises the peak, because PG is still falling fa
 ## Probes of inner nets tie the testbenches to one netlist
 
 The loop and supply testbenches read MN1's and MN2's drains, which the extracted core names `xref_n1` and `xref_n2` and the schematic `xref.n1` and `xref.n2`. Once the probes used the extracted names, a crossings run with `--schematic` stopped in those two testbenches with `RHS "v(xcore.xref_n2)*1e3" invalid`. The testbenches follow the extracted core, which every row simulates, so the schematic crossings in `doc/crossings.md` were run from the commit before the rename. A schematic run of those two testbenches needs the old names.
+
+## Trim range after the K_eff correction
+
+The count ratios alone give code 31 a gain of 68/53 and code 0 one of 68/84 over code 16, so only 189.0 to 318.1 nA at code 16 could be brought into the window, and the known answers at 188 and 319 nA were meant to return `inside` false. The core's K_eff grows with its own current (a = 0.071 at tt in the model bench run on the extracted core), and the transistors move 0.65% further than the count ratio at code 0 and 0.76% further at code 31. With the fitted correction the routine predicts both within 0.08%, and the range that some code can centre becomes 187.82 to 320.35 nA, so 188 and 319 nA now land inside at codes 31 and 0. The known answers for the misses moved to 187.5 and 320.5 nA, just beyond the new ends, and 188 and 320 nA are kept as answers that land inside. The transistors agree: at tt, 253.00 nA at code 16 becomes 327.10 nA at code 31, a gain of 1.293 that would bring 188 nA to 243.1 nA.
+
+## Trim switch exchange that the model row cannot see
+
+The first choice of planted circuit fault for the model row was TRIM0 and TRIM1 exchanged on their way to the core. The routine chose codes 15, 23 and 5 at tt, ss_cold and ff_hot in the model bench runs on the extracted core, and each sets TRIM0 and TRIM1 alike, as do the fit codes 0, 16 and 31, so the exchange changes no current that the bench reads. The fault exchanges TRIM2 and TRIM3 instead. Codes 23 and 5 set them unlike, so the trimmed network shorts 8 units where it should short 4, or 4 where it should short 8, and the model row reads 4.47% at ff_hot (`signoff sim signoff/gistral.toml model --corner ff_hot` with the patch applied to the work tree, 2026-12-25).
+
+## Model testbench pitfalls
+
+The gm/ID run first kept the two gate voltages as vectors, which ngspice drops when the next `op` makes a new plot, and the run stopped on an invalid expression. The two voltages are kept as control variables, as the function testbench does. The model's temperature and supply terms are fitted at 27 C and 1.8 V and checked at the corner's own conditions, so the trimmed part's error reads 0.02% at tt and 0.71% and 0.78% at ss_cold and ff_hot, where K_eff's own small change with temperature is not in the model.
