@@ -26,11 +26,12 @@ NOISE_BAND = (0.1, 10e3)
 NODESET = ".nodeset v(xdut.ng)=0.43 v(xdut.pg)=1.1 v(xdut.pc)=0.8 v(xdut.nc)=0.68 v(xdut.rt)=0.064"
 
 
-def macro_deck(header, cells, code, vdd, temp, tied=False, hold=None):
+def macro_deck(header, cells, code, vdd, temp, tied=False, hold=None, noise=False):
     """Operating point of the macro at one code, supply and temperature.
 
-    With hold set, IOUT1 is held at that voltage through its sense source in
-    place of its load, and a .noise run reads the sense source's current.
+    With noise set, a .noise run reads IOUT1's sense source through a
+    current-controlled source. With hold set as well, IOUT1 is held at that
+    voltage in place of its load, so the load's own noise stays out.
     """
     lines = [f"* Gistral model, macro at code {code}, {vdd} V, {temp} C", f".include {header}",
              f".include {cells}", f".include {ROOT / 'benches' / 'next_stage.spice'}",
@@ -43,15 +44,17 @@ def macro_deck(header, cells, code, vdd, temp, tied=False, hold=None):
         lines.append("xdut vdd vss iout1 iout2 iout3 iout4 trim4 trim3 trim2 trim1 trim0 gistral")
         for index in range(1, 5):
             if index == 1 and hold is not None:
-                lines += ["vs1 iout1 held 0", f"vhold held 0 {hold:.6f}", "hsense sensed 0 vs1 1"]
+                lines += ["vs1 iout1 held 0", f"vhold held 0 {hold:.6f}"]
             else:
                 lines += [f"vs{index} iout{index} l{index} 0", *load(index, f"l{index}")]
+        if noise:
+            lines.append("hsense sensed 0 vs1 1")
         means = "(i(vs1) + i(vs2) + i(vs3) + i(vs4))*1e9/4"
     lines += ["", NODESET, "", ".control", "set num_threads=1", "op", f"let iout_mean_na = {means}",
               "print iout_mean_na"]
     if not tied and hold is None:
         lines += ["let load_v = v(l1)", "print load_v"]
-    if hold is not None:
+    if noise:
         low, high = NOISE_BAND
         lines += [f"noise v(sensed) vdd dec 20 {low:g} {high:g} 1", "setplot noise2", "print all"]
     lines += [".endc", ".end"]
@@ -124,7 +127,7 @@ DEVICE_PART = re.compile(r"^(.*)[._][^._]+$")
 
 
 def noise_shares(log_text):
-    """Integrated output noise and the share of the macro's resistors, from the noise2 plot's totals.
+    """Integrated output noise, and the shares of the macro's resistors and of flicker noise, from the noise2 totals.
 
     ngspice lists every device's integrated noise and, under it, each of its
     sources. Only whole devices are added, and their sum must give the total.
@@ -148,7 +151,8 @@ def noise_shares(log_text):
     if not devices or abs(power / total ** 2 - 1) > 0.01:
         raise Refused(f"the noise contributions add to {math.sqrt(power):.4e} A against a total of {total:.4e} A")
     resistors = sum(value ** 2 for name, value in devices.items() if name.startswith("r.xdut."))
-    return total, resistors / total ** 2
+    flicker = sum(value ** 2 for name, value in names.items() if name.endswith((".1overf", "_1overf")))
+    return total, resistors / total ** 2, flicker / total ** 2
 
 
 def main():
@@ -212,14 +216,16 @@ def main():
         raise Refused("the gm/ID run printed no gmid_unit")
     unit_pct = model.unit_sigma(gm_id["gmid_unit"]) * 100
 
-    # Integrate the output noise with IOUT1 held at its load's voltage
+    # Integrate the output noise, IOUT1 held at its load's voltage and then on its load
     print(f"model: output noise, IOUT1 held at {trimmed['load_v']:.4f} V")
-    deck = macro_deck(header, cells, chosen.code, vdd, temp, hold=trimmed["load_v"])
-    simulate(folder, "noise", deck)
-    log_text = (folder / "noise.log").read_text(errors="replace")
-    if "Using SPARSE" not in log_text:
-        raise Refused("the noise run did not use the default SPARSE solver, and KLU breaks .noise")
-    noise_a, resistor_share = noise_shares(log_text)
+    noise = {}
+    for name, hold in (("noise", trimmed["load_v"]), ("noise_loaded", None)):
+        simulate(folder, name, macro_deck(header, cells, chosen.code, vdd, temp, hold=hold, noise=True))
+        log_text = (folder / f"{name}.log").read_text(errors="replace")
+        if "Using SPARSE" not in log_text:
+            raise Refused(f"{name} did not use the default SPARSE solver, and KLU breaks .noise")
+        noise[name] = noise_shares(log_text)
+    noise_a, resistor_share, flicker_share = noise["noise"]
 
     # Report
     figures = {
@@ -233,7 +239,8 @@ def main():
         "gmid_unit": gm_id["gmid_unit"], "unit_sigma_pct": unit_pct,
         "pair_mismatch_3sigma_pct": 3 * model.pair_sigma(gm_id["gmid_unit"]) * 100,
         "noise_rms_pa": noise_a * 1e12, "noise_pct": noise_a / (model.REFERENCE_NA * 1e-9) * 100,
-        "noise_resistor_share_pct": resistor_share * 100,
+        "noise_resistor_share_pct": resistor_share * 100, "noise_flicker_share_pct": flicker_share * 100,
+        "noise_loaded_pct": noise["noise_loaded"][0] / (model.REFERENCE_NA * 1e-9) * 100,
     }
     for name, value in figures.items():
         print(f"{name} = {value:g}" if name == "code" else f"{name} = {value:.6g}")

@@ -33,7 +33,7 @@ First review
      - medium
      - R(16) set from a tt operating point of the first-cut core (68 units of 3.73 kΩ), MN1 near inversion coefficient 0.02.
      - ``signoff sim signoff/gistral.toml function --corner tt`` prints V(RT) against UT·ln 8; the trim bench prints I(code)/I(16) against the count ratio at codes 0 and 31 at every corner.
-     - V(RT) is 64.1 mV against 53.8 mV (ratio 1.19) at tt. The ratio error is −0.65% at code 0 and +0.77% at code 31 at tt, the same within 0.02% at the other corners. The fitted K_eff correction is not built yet.
+     - V(RT) is 64.1 mV against 53.8 mV (ratio 1.19) at tt. The ratio error is −0.65% at code 0 and +0.77% at code 31 at tt, the same within 0.02% at the other corners. The routine now corrects the count ratio by the fitted K_eff(I), and the model testbench puts the prediction error at codes 0 and 31 at 0.003% to 0.165% over the three corners (README, Model and trim routine).
    * - R4
      - A startup bench that takes t95 against its own last sample, accepts a 125 nA floor or ignores a start-up that never releases passes a stuck or slow start.
      - medium
@@ -45,13 +45,13 @@ First review
      - medium
      - The routine raises on bool, non-real, non-finite and non-positive values and on any current outside 100 to 600 nA. A plausible current that no code centres returns the nearest code and is reported as a miss.
      - ``tests/test_trim.py``.
-     - All 38 tests pass, the four unit slips among them.
+     - Every test passes, the four unit slips among them.
    * - R6
      - The noise deck with the output on its nfet diode load would measure the load's flicker noise (about 0.09% of 250 nA) rather than the macro's (about 0.04%).
      - medium
      - The noise deck must hold the output at the load's DC voltage through a 0 V sense source.
-     - Model bench ``.noise`` deck at tt with and without the load.
-     - Not built yet, listed in ``signoff/pending``.
+     - The model testbench runs ``.noise`` at every corner with IOUT1 held and with IOUT1 on its load, and prints both.
+     - 0.028682% held and 0.028681% on the load at tt. The mirror's output resistance is so high that the load's noise current cannot flow through the output, so the two agree. The held figure is the one that the noise row reads.
    * - R7
      - A PMOS unit of W/L 15 reads gm/ID near 18 to 19 /V at 250 nA, well out of weak inversion.
      - medium
@@ -77,7 +77,7 @@ Findings on the first macro
      - medium
      - The routine's argument is the mean of the four outputs at code 16, 1.8 V and 27 C, measured with the four tied together and divided by four. The trim bench measures it so.
      - Row trimmed_mean_mismatch: ``signoff sim signoff/gistral.toml trim --corner tt --samples 10``.
-     - All ten trimmed means between 249.23 and 251.76 nA. The population model is not built yet, and its pending entry carries the same definition.
+     - All ten trimmed means between 247.61 and 251.62 nA on the extracted core. The population trims each of its 1000 parts from the mean of its four outputs, and all land inside the window.
    * - C2
      - MN1's diode, MN2's gate and leg A's output all join at NG inside the core, so a loop opened at NG only separates casbias and start-up, and the stability row would pass whatever the core's loop gain.
      - medium
@@ -89,7 +89,7 @@ Findings on the first macro
      - medium
      - Every PMOS unit and cascode is two half-width instances in the schematic now. The layout will place them in mirrored order 1 2 A B 3 4 4 3 B A 2 1.
      - The layout of ``gistral_core``.
-     - Schematic done. The layout is not drawn yet, and its pending entry carries the placement order.
+     - The layout places every unit half and cascode half in the mirrored order, with a dummy at each end of both rows. The matching testbench reads 2.95% at 3σ on the extracted core.
 
 Second review
 -------------
@@ -109,7 +109,7 @@ Second review
      - high
      - ``cells/gen_trim.py`` also writes the network as ``gistral_trim_replica``, which the tracking, loop and trim benches use. The loop and supply benches probe MN1's and MN2's drains by their extracted names (``xref_n1``, ``xref_n2``).
      - ``signoff run signoff/gistral.toml`` with the layout key on ``gistral_core``; pytest checks both generated netlists.
-     - Tracking 0.460% (ff_hot), loop peak −9.46 dB, trim rows measured at every corner on the extracted core. The model bench is not built yet.
+     - Tracking 0.460% (ff_hot), loop peak −9.46 dB, trim rows measured at every corner on the extracted core. The model testbench reads R_unit(T) from the replica at every corner (3728, 4174 and 3238 Ω at 27 C for tt, ss_cold and ff_hot).
    * - S2
      - A core configuration that lists ``gistral_core`` alone cannot run its function bench, because casbias and start-up are then undefined.
      - medium
@@ -125,9 +125,9 @@ Second review
    * - S4
      - ``model_agreement`` has only an upper bound, so a model that predicts 5% too little passes.
      - medium
-     - The model bench will print the largest magnitude of the error.
-     - Model bench and its planted fault.
-     - Open, comes with the model.
+     - The model testbench prints the largest magnitude of the error as ``trim_error_pct``, and its sign as ``trim_error_signed_pct``.
+     - Row model_agreement at every corner, and the planted fault fault_circuit_model (TRIM2 and TRIM3 crossed between the top level and the core).
+     - −0.023% at tt, −0.711% at ss_cold and +0.788% at ff_hot, printed as 0.023, 0.711 and 0.788. The planted fault reads −7.42% at ss_cold and −4.47% at ff_hot, where the model predicts too little, and is caught because the row reads the magnitude. TRIM0 and TRIM1 crossed, the first choice, would not be caught, because every code that the routine chose sets those two pins alike (``doc/notes.md``).
    * - S5
      - At power-up with a 1 µs ramp every output peaked at 25 to 35 times its final current, for 1.1 to 1.4 µs above twice that current.
      - medium
@@ -143,12 +143,12 @@ Second review
    * - S7
      - The trim routine takes currents that no code can centre, and only a flag says so.
      - low
-     - The command-line form will print every part outside the window and their count.
-     - pytest known answers at 188 and 319 nA and the command-line run.
-     - Open, comes with the trim routine's command line.
+     - ``gistral-trim IN.csv OUT.csv`` prints every part outside the window and their count, also when none is, and refuses a garbled file with the line named and no output file. The population lists its misses in a generated file.
+     - ``tests/test_trim.py`` known answers at the ends of the range, and ``tests/test_tester.py`` on the cases in ``tests/cases/trim_cli/``.
+     - With the K_eff correction some code centres 187.8 to 320.3 nA, so the known answers just beyond the range are now 187.5 and 320.5 nA, which return ``inside`` false, while 188 and 320 nA land inside (``doc/notes.md``). The command lists both misses of its good case file and counts 2 of 10. The population of 1000 parts has no miss.
    * - S8
      - The model's mismatch formula is for one device and would understate the pair spread by sqrt(2).
      - low
-     - The model will multiply by sqrt(2) for a pair.
-     - Model bench at tt beside the matching bench.
-     - Open, comes with the model. The matching bench reads 2.95% at 3σ on the extracted core.
+     - The model multiplies by sqrt(2) for a pair (``gistral.model.pair_sigma``).
+     - Model testbench at tt beside the matching testbench, and a pytest known answer.
+     - At tt gm/ID is 24.75, one leg's σ 0.76% and the pair's 3σ 3.24%, against 2.95% from the matching testbench's 50 samples on the extracted core.

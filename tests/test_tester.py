@@ -186,3 +186,13 @@ def test_unwritable_output_leaves_no_file(tmp_path):
 
     done = run(GOOD, tmp_path / "missing" / "codes.csv")
     assert done.returncode == 1 and "cannot write" in done.stderr
+
+
+def test_console_script_names_the_command():
+    import importlib
+    import tomllib
+
+    scripts = tomllib.loads((ROOT / "pyproject.toml").read_text())["project"]["scripts"]
+    module, function = scripts["gistral-trim"].split(":")
+    print(f"gistral-trim runs {module}.{function}")
+    assert callable(getattr(importlib.import_module(module), function))

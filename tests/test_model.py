@@ -1,0 +1,137 @@
+"""Model and model testbench tests."""
+
+import math
+import pathlib
+import sys
+
+import pytest
+
+from gistral import model
+from gistral.constants import CORNERS
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import macro  # noqa: E402
+from model import noise_shares  # noqa: E402
+
+PARAMETERS = model.Parameters(r_unit_ohm=3700.0, r_tc1=450e-6, r_tc2=1e-6, r_switch_ohm=50.0, k_eff0=12.0,
+                              k_slope=0.07, supply_slope=0.0017)
+
+
+# Check the equations
+def test_current_solves_its_own_equation():
+    for temp, code in ((0.0, 0), (27.0, 16), (70.0, 31)):
+        current = model.core_current_na(temp, code, PARAMETERS)
+        right = (model.thermal_voltage(temp) * math.log(model.k_eff(current, PARAMETERS))
+                 / model.resistance(temp, code, PARAMETERS) * 1e9)
+        print(f"{temp} C, code {code}: {current:.3f} nA")
+        assert current == pytest.approx(right, rel=1e-9)
+
+
+def test_known_current_at_the_default_code():
+    # With a = 0, I = (kT/q) ln 12/(68 x 3700 + 50) at 27 C
+    flat = model.Parameters(3700.0, 0.0, 0.0, 50.0, 12.0, 0.0, 0.0)
+    expected = 1.380649e-23 * 300.15 / 1.602176634e-19 * math.log(12.0) / (68 * 3700.0 + 50.0) * 1e9
+    assert model.current_na(27.0, 1.8, 16, flat) == pytest.approx(expected, rel=1e-12)
+    assert expected == pytest.approx(255.40, abs=0.01)
+
+
+def test_supply_term_is_one_sided_about_1v8():
+    low = model.current_na(27.0, 1.6, 16, PARAMETERS)
+    high = model.current_na(27.0, 1.98, 16, PARAMETERS)
+    nominal = model.current_na(27.0, 1.8, 16, PARAMETERS)
+    assert low < nominal < high
+    assert (high - low) / nominal / 0.38 == pytest.approx(PARAMETERS.supply_slope, rel=1e-9)
+
+
+def test_higher_code_gives_more_current():
+    currents = [model.current_na(27.0, 1.8, code, PARAMETERS) for code in range(32)]
+    assert currents == sorted(currents) and currents[0] < currents[-1]
+
+
+# Check the fits against known parameters
+def test_fit_recovers_the_parameters():
+    temps = [-3.0, 7.0, 17.0, 27.0, 37.0, 47.0, 57.0, 67.0, 77.0]
+    units = [model.r_unit(temp, PARAMETERS) for temp in temps]
+    switch_codes = (16, 31)
+    switch_values = [model.resistance(27.0, code, PARAMETERS) for code in switch_codes]
+    codes = (0, 16, 31)
+    currents = [model.current_na(27.0, 1.8, code, PARAMETERS) for code in codes]
+    supply = ((1.6, model.current_na(27.0, 1.6, 16, PARAMETERS)), (1.98, model.current_na(27.0, 1.98, 16, PARAMETERS)),
+              model.current_na(27.0, 1.8, 16, PARAMETERS))
+    fitted = model.fit(temps, units, switch_codes, switch_values, model.r_unit(27.0, PARAMETERS), codes, currents,
+                       supply)
+    print(fitted)
+    for name in ("r_unit_ohm", "r_tc1", "r_tc2", "r_switch_ohm", "k_eff0", "k_slope"):
+        assert getattr(fitted, name) == pytest.approx(getattr(PARAMETERS, name), rel=1e-6), name
+    assert fitted.supply_slope == pytest.approx(PARAMETERS.supply_slope, rel=1e-9)
+
+
+def test_fit_of_k_eff_sees_the_slope_in_both_orders():
+    codes = (31, 16, 0)
+    currents = [model.current_na(27.0, 1.8, code, PARAMETERS) for code in codes]
+    resistances = [model.resistance(27.0, code, PARAMETERS) for code in codes]
+    assert model.fit_k_eff(currents, resistances, 27.0) == pytest.approx((12.0, 0.07), rel=1e-6)
+    assert model.fit_k_eff(currents[::-1], resistances[::-1], 27.0) == pytest.approx((12.0, 0.07), rel=1e-6)
+
+
+def test_fitted_corners_hold_their_own_currents():
+    # Codes 0, 16 and 31 of the model testbench runs on the extracted core at tt
+    for code, transistors in ((0, 203.489), (16, 253.002), (31, 327.104)):
+        predicted = model.current_na(27.0, 1.8, code, CORNERS["tt"])
+        print(f"code {code}: model {predicted:.3f} nA, transistors {transistors} nA")
+        assert predicted == pytest.approx(transistors, rel=0.001)
+
+
+# Check the mismatch figures
+def test_pair_is_sqrt2_times_one_device():
+    one = model.unit_sigma(25.0)
+    print(f"gm/ID 25, 5.86 mV um over 360 um2: {one * 100:.3f}% one device")
+    assert one == pytest.approx(25.0 * 5.86e-3 / math.sqrt(360.0))
+    assert one * 100 == pytest.approx(0.772, abs=0.001)
+    assert model.pair_sigma(25.0) == pytest.approx(math.sqrt(2) * one)
+
+
+def test_resistor_string_averages_its_units():
+    one = model.resistor_sigma(1, 0.69, 6.8)
+    assert one * 100 == pytest.approx(2.06 / math.sqrt(0.69 * 6.8))
+    assert model.resistor_sigma(16, 0.69, 6.8) == pytest.approx(one / 4)
+
+
+# Check the noise reading of the model testbench
+def noise_log(entries):
+    return "\n".join(f"onoise_total{name} = {value:e}" for name, value in entries) + "\n"
+
+
+DEVICES = [
+    ("", 5.0e-11),
+    (".m.xdut.xcore.x1.msky130_fd_pr__nfet_01v8", 3.0e-11),
+    (".m.xdut.xcore.x1.msky130_fd_pr__nfet_01v8.1overf", 2.0e-11),
+    (".m.xdut.xcore.x1.msky130_fd_pr__nfet_01v8.id", 2.2360680e-11),
+    ("_r.xdut.xcore.x2.x0.rbody", 4.0e-11),
+    ("_r.xdut.xcore.x2.x0.rbody_1overf", 1.0e-11),
+    ("_r.xdut.xcore.x2.x0.rbody_thermal", 3.8729833e-11),
+]
+
+
+@pytest.mark.parametrize("entries", [DEVICES, [DEVICES[0], *DEVICES[:0:-1]]], ids=["listed", "reversed"])
+def test_noise_shares_add_whole_devices(entries):
+    total, resistors, flicker = noise_shares(noise_log(entries))
+    print(f"total {total:.3e} A, resistor share {resistors:.3f}, flicker share {flicker:.3f}")
+    assert total == pytest.approx(5.0e-11)
+    assert resistors == pytest.approx(16 / 25)
+    assert flicker == pytest.approx((4 + 1) / 25)
+
+
+def test_noise_refuses_parts_that_do_not_add_up():
+    entries = [("", 6.0e-11), *DEVICES[1:]]
+    with pytest.raises(macro.Refused, match="add to"):
+        noise_shares(noise_log(entries))
+
+
+def test_noise_refuses_a_log_without_its_total():
+    with pytest.raises(macro.Refused, match="no onoise_total"):
+        noise_shares(noise_log(DEVICES[1:]))
+    with pytest.raises(macro.Refused):
+        noise_shares("")

@@ -26,17 +26,17 @@ Gistral is a trimmed 250 nA bias-distribution hard macro for SKY130. A weak-inve
 | IOUT1 to IOUT4 | output | 250 nA sourced, node from 0 V to VDD minus 0.4 V |
 | TRIM4 to TRIM0 | input | trim code, VDD-domain CMOS levels, must be driven; a 1 shorts its segment |
 
-The default code is 16 (TRIM4 high), and a higher code gives more current. The trim routine `gistral.trim.trim_code` takes the mean of the four outputs at code 16, 1.8 V and 27 C, measured with all four outputs tied together and divided by four, and returns the code.
+The default code is 16 (TRIM4 high), and a higher code gives more current. The trim routine `gistral.trim.trim_code` takes the mean of the four outputs at code 16, 1.8 V and 27 C, measured with all four outputs tied together and divided by four, and returns the code. On the tester the same routine runs as `gistral-trim IN.csv OUT.csv`. The datasheet, `doc/datasheet.md`, is the integrator's guide: pin use, the trim procedure, the electrical table and the curves.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/gistral.toml` of 2026-12-25 in which `gistral_core` is its extracted layout (capacitance only) and the cascode bias and the start-up are schematic netlists. The sign-off command therefore labels every row "met on the schematic", since two of the three blocks have no layout. Each figure is the worst that the run reports over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 70 C, low).
+Every figure below comes from one `signoff run signoff/gistral.toml` of 2026-12-25, with the model testbench and the trim routine's K_eff correction, in which `gistral_core` is its extracted layout (capacitance only) and the cascode bias and the start-up are schematic netlists. The sign-off command therefore labels every row "met on the schematic", since two of the three blocks have no layout. Each figure is the worst that the run reports over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 70 C, low).
 
 | Row | Limit | Value | Corner | Netlist |
 |---|---|---|---|---|
 | function_typical, output mean at code 16 | 242.5 to 257.5 nA | 253.00 nA | tt | extracted core |
 | function_corners, smallest output at code 16 | at least 175 nA | 208.23 nA | ss_cold | extracted core |
-| trimmed_mean, after one trim at 1.8 V, 27 C | 242.5 to 257.5 nA | 247.34 nA (range 247.34 to 251.97) | ff_hot | extracted core |
+| trimmed_mean, after one trim at 1.8 V, 27 C | 242.5 to 257.5 nA | 251.97 nA (range 249.16 to 251.97) | ss_cold | extracted core |
 | gm_tracking, I·R/T from 0 to 70 C | at most 5% | 0.460% | ff_hot | extracted core |
 | gm_tracking_2pct (stretch) | at most 2% | 0.460% | ff_hot | extracted core |
 | supply_sensitivity, 1.6 to 1.98 V | at most 2% | 0.076% | ff_hot, 0 C | extracted core |
@@ -45,14 +45,14 @@ Every figure below comes from one `signoff run signoff/gistral.toml` of 2026-12-
 | startup, t95 after the supply reaches 1.6 V | at most 50 µs | 17.05 µs | ss_cold, 1 µs ramp | extracted core |
 | quiescent, supply current less the outputs | at most 2.0 µA | 0.696 µA | tt | extracted core |
 | stability, peak gain of the core loop | at most −3 dB | −9.46 dB | ff_hot | extracted core |
-| model_agreement | at most 2% | not measured, model not built | | |
-| noise (stretch) | under 0.1% | not measured, model not built | | |
+| model_agreement, trimmed current, model against transistors | at most 2% | 0.788% | ff_hot | model and extracted core |
+| noise (stretch), 0.1 Hz to 10 kHz, from .noise | under 0.1% of 250 nA | 0.0314% | ff_hot | extracted core |
 
 The project adds rows of its own, all met in the same run.
 
 | Row | What it holds | Limit | Value |
 |---|---|---|---|
-| trimmed_mean_mismatch | ten mismatch samples at tt, each trimmed from its tied-output mean | 242.5 to 257.5 nA | 247.61 to 250.97 nA |
+| trimmed_mean_mismatch | ten mismatch samples at tt, each trimmed from its tied-output mean | 242.5 to 257.5 nA | 247.61 to 251.62 nA |
 | loop_gain_dc | DC gain of the opened loop, so that a testbench that failed to open it would fail | 0.2 to 0.5 | 0.336 (tt) |
 | startup_from_low | t95 with PG and PC released from 0 V, supply up | at most 50 µs | 12.70 µs (ff_hot) |
 | startup_from_high | t95 with PG and PC released from VDD, supply up | at most 50 µs | 10.55 µs (ff_hot) |
@@ -67,7 +67,7 @@ What is not met or not built yet is listed in `signoff/pending`, which CI prints
 
 ## Schematic against extracted
 
-The schematic figures come from `signoff sim signoff/gistral.toml function trim tracking compliance matching startup startup_states --schematic` of 2026-12-25, with the present design. The supply and loop testbenches probe MN1's and MN2's drains by their extracted names, so they no longer run on the schematic, and their schematic figures are those of the first macro's schematic sign-off run of 2026-12-25, whose core blocks are unchanged. The extracted figures are those of the Results table. A row is explained below when it moved by more than a tenth of its schematic margin to the nearest limit.
+The schematic figures come from `signoff sim signoff/gistral.toml function trim tracking compliance matching startup startup_states --schematic` of 2026-12-25, with the present circuits. Both columns of this table were run before the trim routine got its K_eff correction, so the two trim rows show the count-ratio routine on either netlist, and the extracted figures here are those of the sign-off run of that commit (86c3e57), not of the Results table. The supply and loop testbenches probe MN1's and MN2's drains by their extracted names, so they no longer run on the schematic, and their schematic figures are those of the first macro's schematic sign-off run of 2026-12-25, whose core blocks are unchanged. The extracted figures are those of the Results table. A row is explained below when it moved by more than a tenth of its schematic margin to the nearest limit.
 
 | Row | Schematic | Extracted | Moved | A tenth of the margin |
 |---|---|---|---|---|
@@ -91,6 +91,49 @@ The schematic figures come from `signoff sim signoff/gistral.toml function trim 
 - matching and trimmed_mean_mismatch: the extracted core has 441 device instances against 40, so the same fixed seeds draw mismatch for other devices, and the samples are other parts. A 3σ taken from 50 samples has a standard error near 10% (1/sqrt(98)), which covers the move of 0.33%. Every trimmed mismatch sample stays within 1% of 250 nA.
 - startup and startup_overshoot: most of the extracted capacitance on PG and PC couples to VDD and to the legs' drains (see Budgets), which holds PG and PC up with the supply during the ramp. The surge is smaller, and at ss_cold the start-up has further to pull them. The same capacitance put from PG (478 fF) and PC (412 fF) to VDD in the schematic moved t95 at ss_cold from 12.85 to 16.08 µs and the peak at ff_hot from 3.10 to 2.85, in `signoff sim signoff/gistral.toml startup --schematic --samples 0 --at ramp=1e-6` runs in a scratch clone, which are not kept. Put to VSS instead, the same capacitance gave 8.01 µs and 3.35, so the direction of the coupling, not its size, sets the move.
 
+## Model and trim routine
+
+The Python package `python/gistral/` holds the model, the trim routine and its tester command. The model (`model.py`) computes
+
+I(T, VDD, code) = (kT/q)·ln(K_eff(I))/R(T, code)·(1 + s·(VDD − 1.8 V))
+
+with R(T, code) = R_unit(T)·(53 + 31 − code) + R_switch and K_eff(I) = K_eff,0·(1 + a·(I − 250 nA)/250 nA). R_unit(T) is a quadratic about 27 C. The model testbench `benches/model.py` runs at each corner of the sign-off run and fits every parameter from block runs at 27 C and 1.8 V: the trim network replica alone from −3 to 77 C, the macro at codes 0, 16 and 31, and the macro at 1.6 and 1.98 V. It then trims the transistor macro as a tester does, from the tied outputs at code 16, 27 C and 1.8 V, takes the trimmed part to the corner's own supply and temperature, and prints the largest magnitude of the model's error against the mean of the four outputs as `trim_error_pct`, together with its sign. Nothing is kept between runs.
+
+| Corner | Code | Transistors | Model | Error |
+|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 15 | 249.163 nA | 249.105 nA | −0.023% |
+| ss_cold, 1.6 V, 0 C | 23 | 232.867 nA | 231.212 nA | −0.711% |
+| ff_hot, 1.98 V, 70 C | 5 | 279.275 nA | 281.474 nA | +0.788% |
+
+The model holds K_eff constant with temperature, which accounts for the errors at 0 and 70 C, and the tracking row's 0.46% departure of I·R/T from its 27 C value is the same effect seen on the transistors.
+
+The trim routine's prediction from code 16 to another code scales the count ratio R(16)/R(code) by ln K_eff(I(code))/ln K_eff(I(16)), with K_eff,0 and a taken from the constants that `python/gen_constants.py` fits from model testbench runs at tt, ss_cold and ff_hot and writes to `python/gistral/constants.py` (`make constants`). Only the tt constants enter the routine. The model testbench prints the prediction error at codes 0, 16 and 31 against the mean of the four separate outputs at 27 C and 1.8 V, from the tied mean at code 16, with and without the correction.
+
+| Code | tt, count ratio | tt, corrected | ss_cold, count ratio | ss_cold, corrected | ff_hot, count ratio | ff_hot, corrected |
+|---|---|---|---|---|---|---|
+| 0 | +0.650% | +0.079% | +0.630% | +0.119% | +0.673% | +0.020% |
+| 16 | 0.000% | 0.000% | 0.000% | 0.000% | 0.000% | 0.000% |
+| 31 | −0.764% | +0.069% | −0.744% | +0.003% | −0.787% | +0.165% |
+
+At code 16 the prediction is the tied mean itself, which agrees with the separate outputs to 2·10⁻⁶ %. At the chosen code the trim testbench now predicts within 0.026% at every corner, where the count ratio alone was off by 0.52% at ff_hot and 0.31% at ss_cold (sign-off run of commit 86c3e57). The correction also widens the currents that some code can centre, from 189.0 to 318.1 nA at code 16 to 187.8 to 320.3 nA.
+
+The model's output mismatch is (gm/ID)·A_VT/sqrt(W·L) for one leg, with A_VT 5.86 mV·µm, W·L 360 µm² and gm/ID from a run of one leg at its own current, and sqrt(2) times that for a pair of outputs. At tt it gives gm/ID 24.75 and a 3σ pair mismatch of 3.24%, against 2.95% from the matching testbench's 50 samples on the extracted core. The noise estimate holds IOUT1 at its load's DC voltage through a 0 V source read by a current-controlled source and integrates the `.noise` output from 0.1 Hz to 10 kHz with the default SPARSE solver: 71.7 pA rms at tt (0.029% of 250 nA), of whose power 13% comes from the res_high_po network and 32% is flicker noise.
+
+On the tester, `gistral-trim IN.csv OUT.csv` (or `python -m gistral.trim IN.csv OUT.csv`) reads the columns `part,current_na`, writes `part,code,predicted_na,inside`, and prints every part outside the window with their count. A garbled file stops it with the line named, exit code 2 and no output file. Its cases are in `tests/cases/trim_cli/`.
+
+`python -m gistral.population` (`make population`) draws 1000 parts with a fixed seed. The kit's ss and ff corners are taken as 3σ of a process spread, MOS and resistor apart, and each part adds the core pair's and core mirror's threshold mismatch, each resistor strip's mismatch and each output leg's. Every part is trimmed from the mean of its four outputs tied together. All 1000 parts land inside 242.5 to 257.5 nA, at 247.66 to 252.23 nA, from 219.44 to 301.10 nA at code 16. The misses file `doc/trim_misses.csv`, generated by the same command, lists none. CI runs the population and checks the committed file against it.
+
+## Planted faults
+
+Each planted fault is a patch under `tests/faults/` that `signoff run` applies to a copy of the project, and each must turn a passing item into a failing one.
+
+| Fault | Slip | Caught by | In the sign-off run of 2026-12-25 |
+|---|---|---|---|
+| fault_circuit | the start-up's replica leg drawn a tenth of its width | row startup_from_low | no t95 from the low state at tt and ff_hot |
+| fault_circuit_model | TRIM2 and TRIM3 crossed between the top level and the core | row model_agreement | 7.42% at ss_cold |
+| fault_trim_routine | the trim routine's K_eff correction turned upside down | `python3 -m pytest -q tests/test_trim.py` | test_correction_matches_the_transistors fails |
+| fault_layout (core configuration) | segment 2 drawn with three strips | LVS | merged length 20.4 µm against 27.2 µm |
+
 ## Budgets
 
 The plan sets a budget for each figure, inside its limit. The figures are from the same run unless a row says otherwise.
@@ -98,7 +141,7 @@ The plan sets a budget for each figure, inside its limit. The figures are from t
 | Figure | Limit | Budget | Extracted core |
 |---|---|---|---|
 | quiescent at tt | 2.0 µA | 1.0 µA | 0.70 µA |
-| trimmed mean | ±3% | ±2.0% | −1.06% (ff_hot) |
+| trimmed mean | ±3% | ±2.0% | +0.79% (ss_cold) |
 | constant-gm tracking | 5% | 2% | 0.46% |
 | supply, 1.6 to 1.98 V | 2% | 0.7% | 0.08% |
 | compliance, to VDD − 0.4 V | 1% | 0.5% | 0.05% |
@@ -124,7 +167,7 @@ The picture is generated from the layout by `doc/layout_picture.py` (`make pictu
 - PG and PC run as straight trunks along the PMOS rows. One channel between the arrays carries RT, NG2, NG and NC.
 - Every port is labelled on metal in the top cell. IOUT1 to IOUT4, PC, NG, NG2 and NC end at the right edge, TRIM4 to TRIM0 and VSS at the bottom edge, and VDD along the top.
 
-`signoff run signoff/gistral_core.toml` judges the core alone: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, and its row core_function, which holds the smallest output at 208.23 nA (ss_cold) against at least 175 nA. The command lists core_function as open, because the cascode bias and the start-up have no layout, and `signoff/pending` says so. The test `tests/test_layout.py` counts the strips of the extracted trim network against `python/gistral/trim.py`.
+`signoff run signoff/gistral_core.toml` judges the core alone: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, and its row core_function, which holds the smallest output at 208.23 nA (ss_cold) against at least 175 nA. The command lists core_function as open, because the cascode bias and the start-up have no layout, and `signoff/pending` says so. The test `tests/test_layout.py` counts the strips of the extracted trim network against `python/gistral/network.py`.
 
 ## Tools
 
@@ -136,7 +179,10 @@ The main commands:
 |---|---|
 | `make sim` | runs the macro at typical and prints its four output currents and the quiescent current |
 | `make layout` | draws the core into `build/layout/gistral_core.gds` |
-| `make test` | what CI runs: draws the core, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, extracts the core and runs the pytest tests, which also check the trim netlist's generator and the extracted strip counts |
+| `make test` | what CI runs: draws the core, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, trims the model population, extracts the core and runs the pytest tests, which also check the trim netlist's generator, the extracted strip counts, the tester command on its cases and the committed misses file |
+| `make constants` | runs the model testbench at tt, ss_cold and ff_hot and writes `python/gistral/constants.py` |
+| `make population` | trims the model population and writes `doc/trim_misses.csv` |
+| `make plots` | draws the datasheet's plots from the extracted core and the model at tt (needs matplotlib, which CI does not install) |
 | `make crossings` | runs every bench once at the crossings of the specification's ranges and writes `doc/crossings.md` (outside CI) |
 | `make picture` | draws `doc/gistral_core_layout.png` from the layout |
 
@@ -147,10 +193,10 @@ A whole run of `.ci/run` took 10 min 21 s of wall time on 8 cores, in a clean cl
 | Path | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block, the drawn grouping `gistral_core.spice`, the top `gistral.spice`, and `gen_trim.py`, which writes `gistral_trim.spice` and the testbenches' copy `gistral_trim_replica.spice` |
-| `benches/` | one ngspice testbench a bench of the sign-off configuration, and the trim command bench `trim.py` |
-| `python/gistral/` | the trim routine |
+| `benches/` | one ngspice testbench a bench of the sign-off configuration, the command testbenches `trim.py` and `model.py`, and their shared `macro.py` |
+| `python/gistral/` | the trim network's counts, the model, its fitted constants, the trim routine, the tester command and the population; `python/gen_constants.py` writes the constants |
 | `layout/` | the klayout.db script of the core |
 | `crossings/` | the crossings configuration and its report generator |
 | `signoff/` | the locked limits, the macro's and the core's configurations, and the open-items list |
-| `tests/` | pytest tests, and in `faults/` the patches of the planted faults |
-| `doc/` | the design review table, the design notes, the crossings report, and the layout picture with its script |
+| `tests/` | pytest tests, the tester command's cases in `cases/`, and in `faults/` the patches of the planted faults |
+| `doc/` | the datasheet with its plots and their scripts in `plots/`, the design review table, the design notes, the crossings report, the population's misses file, and the layout picture with its script |

@@ -1,0 +1,123 @@
+# Gistral bias macro datasheet
+
+Gistral sources four currents of 250 nA from one SKY130 hard macro. A weak-inversion beta-multiplier core sets a current proportional to absolute temperature over the resistance of a res_high_po network, so a front end that you bias from it keeps its transconductance over temperature. You trim the network once on the tester with a 5-bit code, and a weak-inversion PMOS mirror with cascodes copies the current to the four outputs, whose drain-source voltages are held equal to the core's own. The macro runs from 1.6 to 1.98 V and 0 to 70 C.
+
+Every figure below names its source. "Sign-off run" is `signoff run signoff/gistral.toml` of 2026-12-25, in which the core (reference, trim network and mirror) is its extracted layout with capacitance and the cascode bias and the start-up are schematic netlists. "Plots" is `make plots` of 2026-12-25 at tt on the same netlist. "Model" is the Python model with the constants fitted from the model testbench. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 70 C, low).
+
+## Pins
+
+| Pin | Direction | Use |
+|---|---|---|
+| VDD | supply | 1.6 to 1.98 V |
+| VSS | ground | substrate and every NMOS bulk |
+| IOUT1 to IOUT4 | output | sourcing, 250 nA after trim into a node from 0 V to VDD − 0.4 V |
+| TRIM4 to TRIM0 | input | trim code, CMOS levels of the VDD domain, 1 shorts a segment of the network |
+
+Drive the trim pins from a register or a fuse bank in the VDD domain. They are gate inputs with no pull of their own, so a floating pin leaves the code undefined. Code 16 (TRIM4 high, the rest low) is the default, and a higher code gives more current. Every testbench set the code from power-up, with the high pins rising with the supply. A change of code while the macro runs was not simulated.
+
+Every output was simulated into the next stage that the macro is meant for, an nfet_01v8 diode of W = L = 2 µm with 1 pF, which sits near 0.57 V at 250 nA. Moving an output node anywhere from 0 V to VDD − 0.4 V changes its current by at most 0.051%. Tie an unused output to VSS. A floating output was not simulated.
+
+## Operation
+
+At power-up the start-up circuit pulls the mirror gates PG and PC down until the core's replica leg carries current, then releases them. The outputs reach 95% of their final current within 17.1 µs of the supply reaching 1.6 V at every corner (sign-off run, worst at ss_cold with a 1 µs ramp) and within 6.7 µs at tt. The core has a second, zero-current state, and the start-up must leave it from every state. It does so from PG and PC forced to 0 V and to VDD, and in all 20 mismatch samples at tt with both ramps.
+
+With a 1 µs ramp each output carries a surge while the supply rises, which is the displacement current of the output devices' drain junctions, followed by a settling overshoot of about 11% (plot below). The largest single output reaches 1.55 times its final current at tt and 2.63 times at ff_hot (sign-off run), and at most 3.60 times at the crossing ff, 1.98 V, 0 C, resistors high (`make crossings`, `doc/crossings.md`). With a 1 ms ramp the peak is within 2.2% of the final current.
+
+The current is close to (kT/q)·ln(K_eff)/R. It rises by 19% from 0 to 70 C at a fixed code (233.9 nA to 281.9 nA at code 16, tt, plots), while I·R/T stays within 0.46% of its 27 C value over the same range (sign-off run).
+
+## Trim on the tester
+
+1. Power the part at 1.8 V and 27 C with the trim pins at code 16.
+2. Tie IOUT1 to IOUT4 together to one source-measure unit held at about 0.57 V (any voltage from 0 V to 1.4 V serves), and wait at least 50 µs after VDD passes 1.6 V.
+3. Measure the current and divide it by four. Do not trim from a single output. Output-to-output mismatch reaches 3% at 3σ, so a code chosen from one pin can put the mean outside the window.
+4. Write each part's current in nA to a CSV file with the columns `part,current_na`, and run
+
+   ```
+   gistral-trim IN.csv OUT.csv
+   ```
+
+   (or `python -m gistral.trim IN.csv OUT.csv`). OUT.csv gets `part,code,predicted_na,inside` for every part in input order.
+5. Burn each part's code into the register or fuses that drive TRIM4 to TRIM0.
+
+The command prints every part whose predicted current lies outside 242.5 to 257.5 nA, and their count, also when the count is zero. Only parts that give 187.8 to 320.3 nA at code 16 can be centred. The rest get the nearest code (31 or 0) with `inside` false, and you should bin them as rejects. A garbled file stops the command with a message that names the line, a non-zero exit and no OUT.csv, so that no partial result can be burned. It refuses an empty file, a missing column, a field that is not a plain number, a current that is not finite, not positive or outside 100 to 600 nA (a unit slip, such as a current in µA), and a repeated part.
+
+The routine picks the code whose predicted current is nearest 250 nA. The prediction scales the code-16 current by the ratio of resistor counts, R(16)/R(code) with R(code) = 53 + 31 − code units, and corrects it for the core's K_eff, which grows with the current. On the extracted core the correction brings the prediction error from code 16 to code 0 from 0.65% to 0.08%, and to code 31 from −0.76% to 0.07% (model testbench at tt).
+
+A population of 1000 parts, drawn from the process spread and the mismatch statistics and trimmed in the model as above, lands entirely inside the window: 247.66 to 252.23 nA after trim, from 219.44 to 301.10 nA at code 16 (`python -m gistral.population`, seed 20261225). Its misses file `doc/trim_misses.csv` lists none.
+
+## Electrical characteristics
+
+VDD 1.6 to 1.98 V and 0 to 70 C unless a row says otherwise. "Extracted" is the sign-off run, with the core extracted.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| Mean output after trim | 27 C, 1.8 V, one trim from the tied mean | 249.16 (tt) | 249.16 (tt) | 251.97 (ss_cold) | nA | extracted, row trimmed_mean |
+| Mean output after trim, with mismatch | tt, 27 C, 1.8 V, 10 samples | 247.61 | | 251.62 | nA | extracted, row trimmed_mean_mismatch |
+| Output at code 16, untrimmed | each corner's own supply and temperature, smallest output | 208.23 (ss_cold) | 253.00 (tt, mean) | 326.01 (ff_hot) | nA | extracted, rows function_typical and function_corners |
+| Change of I·R/T, 0 to 70 C | every corner | | 0.455 (tt) | 0.460 (ff_hot) | % | extracted, row gm_tracking |
+| Supply sensitivity, 1.6 to 1.98 V | 0, 27 and 70 C | | 0.064 (tt, 27 C) | 0.076 (ff_hot, 0 C) | % | extracted, row supply_sensitivity |
+| Output change, node 0 V to VDD − 0.4 V | every corner | | 0.048 (tt) | 0.051 (ff_hot) | % | extracted, row compliance |
+| Output mismatch, (IOUT1 − IOUT2) over the mean, 3σ | tt, 50 samples, untrimmed | −2.95 | | 2.85 | % | extracted, row matching |
+| Output mismatch, pair, 3σ | tt | | 3.24 | | % | model, sqrt(2)·(gm/ID)·A_VT/sqrt(W·L) |
+| Start-up, t95 after VDD reaches 1.6 V | 1 µs ramp | | 6.71 (tt) | 17.05 (ss_cold) | µs | extracted, row startup |
+| Power-up peak over final current | 1 µs ramp | | 1.55 (tt) | 2.63 (ff_hot) | | extracted, row startup_overshoot |
+| Quiescent current, outputs excluded | tt, 1.8 V, 27 C | | 0.696 | | µA | extracted, row quiescent |
+| Integrated output noise, 0.1 Hz to 10 kHz | each corner, trimmed | 0.027 (ss_cold) | 0.029 (tt) | 0.031 (ff_hot) | % of 250 nA | extracted, row noise, from .noise |
+| Output noise density | tt, 1 Hz / 1 kHz | | 10.1 / 0.74 | | pA/√Hz | plots, from .noise |
+| Trim step | tt, between adjacent codes | 1.24 | | 1.94 | % | plots |
+| Code-16 current that can be centred | 27 C, 1.8 V | 187.8 | | 320.3 | nA | trim routine with the tt constants |
+| Peak gain of the core's loop | every corner | | −9.46 (tt) | −9.46 (ff_hot) | dB | extracted, row stability |
+
+About 13% of the integrated noise power comes from the res_high_po network and the rest from the transistors, and flicker noise makes up 32% of the total (model testbench, tt).
+
+## Curves
+
+![Current against temperature, extracted core and model](plot_temperature.png)
+
+![Current against supply](plot_supply.png)
+
+![Current against trim code, with the window](plot_trim_codes.png)
+
+![Output current against its node voltage](plot_compliance.png)
+
+![Outputs at power-up with a 1 µs ramp](plot_startup.png)
+
+![Output noise density](plot_noise.png)
+
+![Population before and after trim](plot_population.png)
+
+Every plot is generated by its script in `doc/plots/` (`make plots`), and the population plot from the model.
+
+## Model
+
+For system simulation, `gistral.model.current_na(temp_c, vdd, code, parameters)` gives
+
+I(T, VDD, code) = (kT/q)·ln(K_eff(I))/R(T, code)·(1 + s·(VDD − 1.8 V))
+
+with R(T, code) = R_unit(T)·(53 + 31 − code) + R_switch and K_eff(I) = K_eff,0·(1 + a·(I − 250 nA)/250 nA). The model testbench fits these parameters at every corner from runs of the network alone over temperature, the macro at codes 0, 16 and 31, and the macro at both supply ends, all at 27 C and 1.8 V. `python/gen_constants.py` writes the fitted constants of the three corners to `python/gistral/constants.py`.
+
+| Parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| R_unit at 27 C (Ω) | 3728.35 | 4173.77 | 3237.61 |
+| R_unit first-order coefficient (ppm/K) | 451.6 | 452.0 | 450.4 |
+| R_switch (Ω) | 56.4 | 61.1 | 51.0 |
+| K_eff,0 | 11.923 | 11.935 | 11.920 |
+| a | 0.0713 | 0.0770 | 0.0645 |
+| s (%/V) | 0.169 | 0.161 | 0.176 |
+
+A part trimmed at 27 C and 1.8 V and then taken to the corner's own supply and temperature is predicted within 0.02% at tt, 0.71% at ss_cold (0 C) and 0.79% at ff_hot (70 C), against at most 2% (sign-off run, row model_agreement). The model holds K_eff constant with temperature, which is where those errors come from.
+
+## Layout
+
+The core, which holds the reference core, the trim network and the mirror, is drawn in `layout/gistral_core.py` and measures 174.17 by 166.06 µm (28,923 µm²). It passes DRC in the kit's KLayout deck and in Magic with zero errors, and LVS matches. The cascode bias and the start-up are not drawn yet, so the area of the whole macro is not known.
+
+![gistral_core layout](gistral_core_layout.png)
+
+## Limits and open items
+
+Every row of the specification is met in the sign-off run at every corner, including both stretch rows (I·R/T within 2%, and noise under 0.1% of 250 nA). The open items, which `signoff/pending` lists:
+
+- The cascode bias and the start-up have no layout. The sign-off command therefore cannot sign off the core's function row on layouts alone, although the row is met with the core extracted (208.23 nA at ss_cold against at least 175 nA).
+- The sign-off command's check that a testbench uses each parameter does not read a brace expression with spaces, so the testbenches write none. This is a fault of the command, not of the macro.
+
+The macro sources only. Sinking outputs, a second current range and a wider temperature range are not built.
