@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Gistral model testbench."""
 
+import dataclasses
 import math
 import os
 import pathlib
@@ -12,6 +13,7 @@ sys.path[:0] = [str(ROOT / "python"), str(ROOT / "benches")]
 
 from macro import FLOOR_NA, Refused, load, macro_cells, pin_sources, simulate  # noqa: E402
 from gistral import model  # noqa: E402
+from gistral.constants import CORNERS  # noqa: E402
 from gistral.network import DEFAULT_CODE, resistor_units  # noqa: E402
 from gistral.trim import predicted_na, trim  # noqa: E402
 
@@ -26,12 +28,13 @@ NOISE_BAND = (0.1, 10e3)
 NODESET = ".nodeset v(xdut.ng)=0.43 v(xdut.pg)=1.1 v(xdut.pc)=0.8 v(xdut.nc)=0.68 v(xdut.rt)=0.064"
 
 
-def macro_deck(header, cells, code, vdd, temp, tied=False, hold=None, noise=False):
+def macro_deck(header, cells, code, vdd, temp, tied=False, hold=None, noise=None):
     """Operating point of the macro at one code, supply and temperature.
 
-    With noise set, a .noise run reads IOUT1's sense source through a
-    current-controlled source. With hold set as well, IOUT1 is held at that
-    voltage in place of its load, so the load's own noise stays out.
+    With noise set to a file name, a .noise run reads IOUT1's sense source
+    through a current-controlled source and writes the spectrum there. With
+    hold set as well, IOUT1 is held at that voltage in place of its load, so
+    the load's own noise stays out.
     """
     lines = [f"* Gistral model, macro at code {code}, {vdd} V, {temp} C", f".include {header}",
              f".include {cells}", f".include {ROOT / 'benches' / 'next_stage.spice'}",
@@ -56,7 +59,8 @@ def macro_deck(header, cells, code, vdd, temp, tied=False, hold=None, noise=Fals
         lines += ["let load_v = v(l1)", "print load_v"]
     if noise:
         low, high = NOISE_BAND
-        lines += [f"noise v(sensed) vdd dec 20 {low:g} {high:g} 1", "setplot noise2", "print all"]
+        lines += [f"noise v(sensed) vdd dec 20 {low:g} {high:g} 1", "setplot noise1", "set wr_singlescale",
+                  "set wr_vecnames", f"wrdata {noise} onoise_spectrum", "setplot noise2", "print all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -121,6 +125,21 @@ def network_run(folder, header):
     resistances = {code: [float(row[1 + index]) / TEST_CURRENT for row in data]
                    for index, code in enumerate(FIT_CODES)}
     return temps, resistances
+
+
+def spectrum(path):
+    """Frequencies and output noise densities that a noise run wrote."""
+    if not path.exists():
+        raise Refused(f"the noise run wrote no {path.name}")
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    try:
+        data = [(float(row[0]), float(row[1])) for row in rows[1:]]
+    except (IndexError, ValueError):
+        raise Refused(f"{path.name} holds a line that is not a frequency and a density") from None
+    low, high = NOISE_BAND
+    if len(data) < 20 or abs(data[0][0] / low - 1) > 1e-6 or abs(data[-1][0] / high - 1) > 1e-6:
+        raise Refused(f"{path.name} does not span {low:g} to {high:g} Hz")
+    return [row[0] for row in data], [row[1] for row in data]
 
 
 DEVICE_PART = re.compile(r"^(.*)[._][^._]+$")
@@ -220,12 +239,25 @@ def main():
     print(f"model: output noise, IOUT1 held at {trimmed['load_v']:.4f} V")
     noise = {}
     for name, hold in (("noise", trimmed["load_v"]), ("noise_loaded", None)):
-        simulate(folder, name, macro_deck(header, cells, chosen.code, vdd, temp, hold=hold, noise=True))
+        simulate(folder, name, macro_deck(header, cells, chosen.code, vdd, temp, hold=hold, noise=f"{name}.txt"))
         log_text = (folder / f"{name}.log").read_text(errors="replace")
         if "Using SPARSE" not in log_text:
             raise Refused(f"{name} did not use the default SPARSE solver, and KLU breaks .noise")
         noise[name] = noise_shares(log_text)
     noise_a, resistor_share, flicker_share = noise["noise"]
+
+    # Fit the model's noise density to the held spectrum
+    frequencies, densities = spectrum(folder / "noise.txt")
+    density = model.fit_noise(frequencies, densities)
+    low, high = NOISE_BAND
+    model_noise_a = model.integrated_noise(density, low, high)
+
+    # Compare the fitted constants with the ones that the trim routine and the population use
+    committed = CORNERS.get(corner)
+    if committed is None:
+        raise Refused(f"python/gistral/constants.py holds no constants for {corner}")
+    change_pct = max(abs(getattr(parameters, field.name) / getattr(committed, field.name) - 1) * 100
+                     for field in dataclasses.fields(parameters))
 
     # Report
     figures = {
@@ -241,6 +273,11 @@ def main():
         "noise_rms_pa": noise_a * 1e12, "noise_pct": noise_a / (model.REFERENCE_NA * 1e-9) * 100,
         "noise_resistor_share_pct": resistor_share * 100, "noise_flicker_share_pct": flicker_share * 100,
         "noise_loaded_pct": noise["noise_loaded"][0] / (model.REFERENCE_NA * 1e-9) * 100,
+        "noise_white_pa_rthz": math.sqrt(density.white_a2_hz) * 1e12,
+        "noise_flicker_pa_rthz_1hz": math.sqrt(density.flicker_a2) * 1e12, "noise_exponent": density.exponent,
+        "noise_model_pct": model_noise_a / (model.REFERENCE_NA * 1e-9) * 100,
+        "noise_model_error_pct": (model_noise_a / noise_a - 1) * 100,
+        "constants_change_pct": change_pct,
     }
     for name, value in figures.items():
         print(f"{name} = {value:g}" if name == "code" else f"{name} = {value:.6g}")

@@ -127,7 +127,7 @@ Second review
      - medium
      - The model testbench prints the largest magnitude of the error as ``trim_error_pct``, and its sign as ``trim_error_signed_pct``.
      - Row model_agreement at every corner, and the planted fault fault_circuit_model (TRIM2 and TRIM3 crossed between the top level and the core).
-     - −0.023% at tt, −0.711% at ss_cold and +0.788% at ff_hot, printed as 0.023, 0.711 and 0.788. The planted fault reads −7.42% at ss_cold and −4.47% at ff_hot, where the model predicts too little, and is caught because the row reads the magnitude. TRIM0 and TRIM1 crossed, the first choice, would not be caught, because every code that the routine chose sets those two pins alike (``doc/notes.md``).
+     - −0.023% at tt, −0.711% at ss_cold and +0.788% at ff_hot, printed as 0.023, 0.711 and 0.788. The planted fault reads −7.42% at ss_cold and −4.47% at ff_hot, where the model predicts too little, and is caught because the row reads the magnitude. TRIM0 and TRIM1 crossed, the first choice, would not be caught, because two of the three chosen codes set those pins alike and the third moves only one unit of 79 (``doc/notes.md``).
    * - S5
      - At power-up with a 1 µs ramp every output peaked at 25 to 35 times its final current, for 1.1 to 1.4 µs above twice that current.
      - medium
@@ -145,7 +145,7 @@ Second review
      - low
      - ``gistral-trim IN.csv OUT.csv`` prints every part outside the window and their count, also when none is, and refuses a garbled file with the line named and no output file. The population lists its misses in a generated file.
      - ``tests/test_trim.py`` known answers at the ends of the range, and ``tests/test_tester.py`` on the cases in ``tests/cases/trim_cli/``.
-     - With the K_eff correction some code centres 187.8 to 320.3 nA, so the known answers just beyond the range are now 187.5 and 320.5 nA, which return ``inside`` false, while 188 and 320 nA land inside (``doc/notes.md``). The command lists both misses of its good case file and counts 2 of 10. The population of 1000 parts has no miss.
+     - With the K_eff correction some code centres 187.8 to 320.3 nA, so the known answers just beyond the range are now 187.5 and 320.5 nA, which return ``inside`` false, while 188 and 319 nA now land inside at codes 31 and 0, as the transistors do (``doc/notes.md``). The command lists both misses of its good case file and counts 2 of 10. The population of 1000 parts has no miss.
    * - S8
      - The model's mismatch formula is for one device and would understate the pair spread by sqrt(2).
      - low

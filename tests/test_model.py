@@ -13,7 +13,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import macro  # noqa: E402
-from model import noise_shares  # noqa: E402
+from model import noise_shares, spectrum  # noqa: E402
 
 PARAMETERS = model.Parameters(r_unit_ohm=3700.0, r_tc1=450e-6, r_tc2=1e-6, r_switch_ohm=50.0, k_eff0=12.0,
                               k_slope=0.07, supply_slope=0.0017)
@@ -135,3 +135,46 @@ def test_noise_refuses_a_log_without_its_total():
         noise_shares(noise_log(DEVICES[1:]))
     with pytest.raises(macro.Refused):
         noise_shares("")
+
+
+# Check the noise density model
+def test_integrated_noise_known_answers():
+    white = model.Noise(1e-25, 0.0, 1.0)
+    flicker = model.Noise(0.0, 1e-22, 1.0)
+    assert model.integrated_noise(white, 0.1, 1e4) == pytest.approx(math.sqrt(1e-25 * (1e4 - 0.1)))
+    assert model.integrated_noise(flicker, 0.1, 1e4) == pytest.approx(math.sqrt(1e-22 * math.log(1e5)))
+    steeper = model.Noise(0.0, 1e-22, 0.5)
+    assert model.integrated_noise(steeper, 0.1, 1e4) == pytest.approx(math.sqrt(1e-22 * (1e2 - 0.1 ** 0.5) / 0.5))
+
+
+@pytest.mark.parametrize("exponent", [0.8, 1.2])
+def test_fit_noise_recovers_its_spectrum(exponent):
+    truth = model.Noise(3.6e-25, 1.0e-22, exponent)
+    frequencies = [0.1 * 10 ** (index / 20) for index in range(101)]
+    fitted = model.fit_noise(frequencies, [model.noise_density(frequency, truth) for frequency in frequencies])
+    print(fitted)
+    assert fitted.exponent == pytest.approx(exponent, abs=1e-9)
+    assert fitted.white_a2_hz == pytest.approx(truth.white_a2_hz, rel=1e-6)
+    assert fitted.flicker_a2 == pytest.approx(truth.flicker_a2, rel=1e-6)
+
+
+def test_spectrum_reads_what_the_noise_run_writes(tmp_path):
+    path = tmp_path / "noise.txt"
+    frequencies = [0.1 * 10 ** (index / 20) for index in range(101)]
+    path.write_text(" frequency onoise_spectrum\n" + "".join(f" {f:e} {1e-12 / f:e}\n" for f in frequencies))
+    read, densities = spectrum(path)
+    assert read == pytest.approx(frequencies) and densities[0] == pytest.approx(1e-11)
+
+
+@pytest.mark.parametrize("text", ["", " frequency onoise_spectrum\n 1e-1 abc\n", " frequency onoise_spectrum\n 1 2\n"],
+                         ids=["empty", "garbled", "short"])
+def test_spectrum_refuses_a_garbled_file(tmp_path, text):
+    path = tmp_path / "noise.txt"
+    path.write_text(text)
+    with pytest.raises(macro.Refused):
+        spectrum(path)
+
+
+def test_spectrum_refuses_a_missing_file(tmp_path):
+    with pytest.raises(macro.Refused, match="wrote no"):
+        spectrum(tmp_path / "noise.txt")

@@ -102,12 +102,15 @@ def test_range_edges_follow_the_correction():
     assert 320.0 < top < 320.5
 
 
+# Count ratios alone could centre only 189.0 to 318.1 nA, so 188 and 319 nA were misses before the
+# K_eff correction. The transistors bring both inside (253.00 nA at code 16 gives 327.10 nA at code 31).
 @pytest.mark.parametrize("current, code, inside", [
+    (319.0, 0, True),
     (320.0, 0, True),
     (320.5, 0, False),
     (188.0, 31, True),
     (187.5, 31, False),
-], ids=["code0_inside", "code0_miss", "code31_inside", "code31_miss"])
+], ids=["code0_319", "code0_inside", "code0_miss", "code31_188", "code31_miss"])
 def test_window_edges_at_the_ends_of_the_range(current, code, inside):
     result = trim(current)
     print(f"{current} nA gives {result}")

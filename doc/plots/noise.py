@@ -7,6 +7,7 @@ Writes doc/plot_noise.png, which is generated, never edited by hand.
 import math
 
 import common
+from gistral import model
 from gistral.network import DEFAULT_CODE
 
 NAME = "noise"
@@ -54,7 +55,11 @@ def main():
     # Draw the density
     figure, axis = common.axes(f"Extracted core, IOUT1 noise, tt, {corner.temp:g} C, {corner.vdd:g} V, "
                                f"code {DEFAULT_CODE}", "Frequency (Hz)", "Current noise density (A/\u221aHz)")
-    axis.loglog(frequencies, density, color="C0", linewidth=2)
+    fitted = model.fit_noise(frequencies, density)
+    axis.loglog(frequencies, density, color="C0", linewidth=2, label="extracted core, .noise")
+    axis.loglog(frequencies, [model.noise_density(frequency, fitted) for frequency in frequencies], color="C1",
+                linestyle="--", label=f"model, white + flicker/f^{fitted.exponent:.3f}")
+    axis.legend(loc="lower left", fontsize=9)
     axis.grid(True, which="minor", color="#eeeeee", linewidth=0.4)
     note = (f"{total * 1e12:.1f} pA rms from {low:g} Hz to {high / 1e3:g} kHz\n"
             f"{share:.3f} % of the {held['iout_mean_na']:.1f} nA output mean")
@@ -68,6 +73,8 @@ def main():
     for frequency in QUOTED:
         index = min(range(len(frequencies)), key=lambda position: abs(math.log(frequencies[position] / frequency)))
         print(f"{NAME}: density at {frequencies[index]:g} Hz {density[index]:.3e} A/rtHz")
+    print(f"{NAME}: model fit white {math.sqrt(fitted.white_a2_hz) * 1e12:.3f} pA/rtHz, flicker "
+          f"{math.sqrt(fitted.flicker_a2) * 1e12:.3f} pA/rtHz at 1 Hz, exponent {fitted.exponent:.3f}")
     print(f"{NAME}: integrated {total * 1e12:.2f} pA rms from {low:g} Hz to {high:g} Hz, {share:.4f} % "
           "of the output mean")
 

@@ -106,6 +106,51 @@ def resistor_sigma(units, width_um, length_um, ar_pct_um=RES_AR_PCT_UM):
     return ar_pct_um / 100 / math.sqrt(width_um * length_um * units)
 
 
+# Noise
+
+@dataclasses.dataclass(frozen=True)
+class Noise:
+    """Output current noise density S(f) = white + flicker/f^exponent, in A^2/Hz."""
+
+    white_a2_hz: float
+    flicker_a2: float
+    exponent: float
+
+
+def noise_density(frequency_hz, noise):
+    """sqrt(S(f)) in A/sqrt(Hz)."""
+    return math.sqrt(noise.white_a2_hz + noise.flicker_a2 / frequency_hz ** noise.exponent)
+
+
+def integrated_noise(noise, low_hz, high_hz):
+    """rms current from low_hz to high_hz, in A."""
+    if abs(noise.exponent - 1) < 1e-9:
+        flicker = noise.flicker_a2 * math.log(high_hz / low_hz)
+    else:
+        rise = 1 - noise.exponent
+        flicker = noise.flicker_a2 * (high_hz ** rise - low_hz ** rise) / rise
+    return math.sqrt(noise.white_a2_hz * (high_hz - low_hz) + flicker)
+
+
+def fit_noise(frequencies_hz, densities):
+    """Noise from a .noise spectrum in A/sqrt(Hz).
+
+    For each exponent on a grid of 0.5 to 1.5, white and flicker follow from
+    a least-squares fit of S(f) weighted by 1/S(f), so every decade counts
+    alike, and the exponent with the smallest residual is kept.
+    """
+    frequencies = numpy.asarray(frequencies_hz, dtype=float)
+    power = numpy.asarray(densities, dtype=float) ** 2
+    best = None
+    for exponent in numpy.arange(0.5, 1.5 + 1e-9, 0.001):
+        basis = numpy.column_stack([numpy.ones_like(frequencies), frequencies ** -exponent]) / power[:, None]
+        (white, flicker), *_ = numpy.linalg.lstsq(basis, numpy.ones_like(frequencies), rcond=None)
+        residual = float(numpy.sum((basis @ [white, flicker] - 1) ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, Noise(float(white), float(flicker), float(round(exponent, 3))))
+    return best[1]
+
+
 # Fits
 
 def fit_r_unit(temps_c, r_units_ohm):

@@ -67,7 +67,7 @@ What is not met or not built yet is listed in `signoff/pending`, which CI prints
 
 ## Schematic against extracted
 
-The schematic figures come from `signoff sim signoff/gistral.toml function trim tracking compliance matching startup startup_states --schematic` of 2026-12-25, with the present circuits. Both columns of this table were run before the trim routine got its K_eff correction, so the two trim rows show the count-ratio routine on either netlist, and the extracted figures here are those of the sign-off run of that commit (86c3e57), not of the Results table. The supply and loop testbenches probe MN1's and MN2's drains by their extracted names, so they no longer run on the schematic, and their schematic figures are those of the first macro's schematic sign-off run of 2026-12-25, whose core blocks are unchanged. The extracted figures are those of the Results table. A row is explained below when it moved by more than a tenth of its schematic margin to the nearest limit.
+The schematic figures come from `signoff sim signoff/gistral.toml function trim tracking compliance matching startup startup_states --schematic` of 2026-12-25, with the present circuits. Both trim rows were run before the trim routine got its K_eff correction, so they show the count-ratio routine on either netlist, and their extracted figures come from the sign-off run of commit 86c3e57, not from the Results table. The supply and loop testbenches probe MN1's and MN2's drains by their extracted names, so they no longer run on the schematic, and their schematic figures are those of the first macro's schematic sign-off run of 2026-12-25, whose core blocks are unchanged. The other extracted figures are those of the Results table. A row is explained below when it moved by more than a tenth of its schematic margin to the nearest limit.
 
 | Row | Schematic | Extracted | Moved | A tenth of the margin |
 |---|---|---|---|---|
@@ -186,7 +186,7 @@ The main commands:
 | `make crossings` | runs every bench once at the crossings of the specification's ranges and writes `doc/crossings.md` (outside CI) |
 | `make picture` | draws `doc/gistral_core_layout.png` from the layout |
 
-A whole run of `.ci/run` took 10 min 21 s of wall time on 8 cores, in a clean clone with an empty HOME on 2026-12-25, inside the 30 minutes allowed. Of that, the macro's sign-off spent 508 s on its rows and 64 s on its planted fault, and the core's sign-off under a minute.
+A whole run of `.ci/run` took 12 min 50 s of wall time on 8 cores, in a clean clone of commit 93ae65c with an empty HOME on 2026-12-25, inside the 30 minutes allowed. Of that, the macro's sign-off spent 556 s on its rows and 139 s on its three planted faults, and the core's sign-off under two minutes.
 
 ## Files
 

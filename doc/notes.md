@@ -91,11 +91,11 @@ The loop and supply testbenches read MN1's and MN2's drains, which the extracted
 
 ## Trim range after the K_eff correction
 
-The count ratios alone give code 31 a gain of 68/53 and code 0 one of 68/84 over code 16, so only 189.0 to 318.1 nA at code 16 could be brought into the window, and the known answers at 188 and 319 nA were meant to return `inside` false. The core's K_eff grows with its own current (a = 0.071 at tt in the model bench run on the extracted core), and the transistors move 0.65% further than the count ratio at code 0 and 0.76% further at code 31. With the fitted correction the routine predicts both within 0.08%, and the range that some code can centre becomes 187.82 to 320.35 nA, so 188 and 319 nA now land inside at codes 31 and 0. The known answers for the misses moved to 187.5 and 320.5 nA, just beyond the new ends, and 188 and 320 nA are kept as answers that land inside. The transistors agree: at tt, 253.00 nA at code 16 becomes 327.10 nA at code 31, a gain of 1.293 that would bring 188 nA to 243.1 nA.
+The count ratios alone give code 31 a gain of 68/53 and code 0 one of 68/84 over code 16, so only 189.0 to 318.1 nA at code 16 could be brought into the window, and the known answers at 188 and 319 nA were meant to return `inside` false. The core's K_eff grows with its own current (a = 0.071 at tt in the model bench run on the extracted core), and the transistors move 0.65% further than the count ratio at code 0 and 0.76% further at code 31. With the fitted correction the routine predicts both within 0.08%, and the range that some code can centre becomes 187.82 to 320.35 nA, so 188 and 319 nA now land inside at codes 31 and 0. The known answers for the misses moved to 187.5 and 320.5 nA, just beyond the new ends, and 188, 319 and 320 nA are kept as answers that land inside. The transistors agree: at tt, 253.00 nA at code 16 becomes 327.10 nA at code 31, a gain of 1.293 that would bring 188 nA to 243.1 nA.
 
 ## Trim switch exchange that the model row cannot see
 
-The first choice of planted circuit fault for the model row was TRIM0 and TRIM1 exchanged on their way to the core. The routine chose codes 15, 23 and 5 at tt, ss_cold and ff_hot in the model bench runs on the extracted core, and each sets TRIM0 and TRIM1 alike, as do the fit codes 0, 16 and 31, so the exchange changes no current that the bench reads. The fault exchanges TRIM2 and TRIM3 instead. Codes 23 and 5 set them unlike, so the trimmed network shorts 8 units where it should short 4, or 4 where it should short 8, and the model row reads 4.47% at ff_hot (`signoff sim signoff/gistral.toml model --corner ff_hot` with the patch applied to the work tree, 2026-12-25).
+The first choice of planted circuit fault for the model row was TRIM0 and TRIM1 exchanged on their way to the core. The routine chose codes 15, 23 and 5 at tt, ss_cold and ff_hot in the model bench runs on the extracted core. Codes 15 and 23 set TRIM0 and TRIM1 alike, as do the fit codes 0, 16 and 31, and at code 5 the exchange shorts 2 units in place of 1 out of 79, which by the count ratio moves the current by about 1.3%, under the row's 2% (this case was not simulated). The fault exchanges TRIM2 and TRIM3 instead. Codes 23 and 5 set them unlike, so the trimmed network shorts 8 units where it should short 4, and the model row reads 7.42% at ss_cold and 4.47% at ff_hot in the faults check of the sign-off run of 2026-12-25, with the model predicting too little.
 
 ## Model testbench pitfalls
 
