@@ -34,8 +34,8 @@ def main():
     axis.hist(defaults, bins=edges, color="C0", alpha=0.7, label=f"code {DEFAULT_CODE}, before trim")
     axis.hist(trimmed, bins=edges, color="C1", alpha=0.8, label=f"trimmed, {inside} of {len(parts)} inside")
     axis.legend()
-    source = (f"gistral.population.draw() in python/gistral/population.py, the model with the tt constants, "
-              f"{len(parts)} parts, seed {population.SEED}")
+    source = ("gistral.population.draw() in python/gistral/population.py, the model with the fitted constants "
+              f"of tt, ss_cold and ff_hot, {len(parts)} parts, seed {population.SEED}")
     common.save(figure, NAME, "population.py", source)
 
     # Report

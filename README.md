@@ -58,6 +58,7 @@ The project adds rows of its own, all met in the same run.
 | startup_from_high | t95 with PG and PC released from VDD, supply up | at most 50 µs | 10.55 µs (ff_hot) |
 | startup_mismatch | t95 of 20 fixed-seed mismatch samples at tt, both ramps | at most 50 µs | 8.16 µs (1 µs ramp) |
 | startup_overshoot | largest single output over its final current at power-up, both ramps | at most 4 | 2.63 (ff_hot, 1 µs ramp) |
+| trim_constants | largest change of a fitted model constant from the committed `python/gistral/constants.py` | at most 0.01% | 0.00039% (tt) |
 
 At power-up with a 1 µs ramp the largest output peaks at 393 nA at tt, 353 nA at ss_cold and 859 nA at ff_hot, and the mean output spends 0.69 µs above twice its final current at ff_hot and none at the other corners. With the 1 ms ramp the peak is within 2.2% of the final current.
 
@@ -105,9 +106,9 @@ with R(T, code) = R_unit(T)·(53 + 31 − code) + R_switch and K_eff(I) = K_eff,
 | ss_cold, 1.6 V, 0 C | 23 | 232.867 nA | 231.212 nA | −0.711% |
 | ff_hot, 1.98 V, 70 C | 5 | 279.275 nA | 281.474 nA | +0.788% |
 
-The model holds K_eff constant with temperature, which accounts for the errors at 0 and 70 C, and the tracking row's 0.46% departure of I·R/T from its 27 C value is the same effect seen on the transistors.
+The errors come from temperature rather than process. At tt the same model is 0.72% low at 0 C and 0.77% high at 70 C against the extracted core (`make plots`, temperature plot), because it holds K_eff constant while the transistors' I·R/T departs slightly from a constant (row gm_tracking, 0.46% at most).
 
-The trim routine's prediction from code 16 to another code scales the count ratio R(16)/R(code) by ln K_eff(I(code))/ln K_eff(I(16)), with K_eff,0 and a taken from the constants that `python/gen_constants.py` fits from model testbench runs at tt, ss_cold and ff_hot and writes to `python/gistral/constants.py` (`make constants`). Only the tt constants enter the routine. The model testbench prints the prediction error at codes 0, 16 and 31 against the mean of the four separate outputs at 27 C and 1.8 V, from the tied mean at code 16, with and without the correction.
+The trim routine's prediction from code 16 to another code scales the count ratio R(16)/R(code) by ln K_eff(I(code))/ln K_eff(I(16)), with K_eff,0 and a taken from the constants that `python/gen_constants.py` fits from model testbench runs at tt, ss_cold and ff_hot and writes to `python/gistral/constants.py` (`make constants`). Only the tt constants enter the routine. At every corner the model testbench also compares the constants that it fits with the committed ones, and the own row trim_constants fails when any has moved by more than 0.01%, so a change of the circuit cannot leave them stale. The model testbench prints the prediction error at codes 0, 16 and 31 against the mean of the four separate outputs at 27 C and 1.8 V, from the tied mean at code 16, with and without the correction.
 
 | Code | tt, count ratio | tt, corrected | ss_cold, count ratio | ss_cold, corrected | ff_hot, count ratio | ff_hot, corrected |
 |---|---|---|---|---|---|---|
@@ -117,7 +118,7 @@ The trim routine's prediction from code 16 to another code scales the count rati
 
 At code 16 the prediction is the tied mean itself, which agrees with the separate outputs to 2·10⁻⁶ %. At the chosen code the trim testbench now predicts within 0.026% at every corner, where the count ratio alone was off by 0.52% at ff_hot and 0.31% at ss_cold (sign-off run of commit 86c3e57). The correction also widens the currents that some code can centre, from 189.0 to 318.1 nA at code 16 to 187.8 to 320.3 nA.
 
-The model's output mismatch is (gm/ID)·A_VT/sqrt(W·L) for one leg, with A_VT 5.86 mV·µm, W·L 360 µm² and gm/ID from a run of one leg at its own current, and sqrt(2) times that for a pair of outputs. At tt it gives gm/ID 24.75 and a 3σ pair mismatch of 3.24%, against 2.95% from the matching testbench's 50 samples on the extracted core. The noise estimate holds IOUT1 at its load's DC voltage through a 0 V source read by a current-controlled source and integrates the `.noise` output from 0.1 Hz to 10 kHz with the default SPARSE solver: 71.7 pA rms at tt (0.029% of 250 nA), of whose power 13% comes from the res_high_po network and 32% is flicker noise.
+The model's output mismatch is (gm/ID)·A_VT/sqrt(W·L) for one leg, with A_VT 5.86 mV·µm, W·L 360 µm² and gm/ID from a run of one leg at its own current, and sqrt(2) times that for a pair of outputs. At tt it gives gm/ID 24.75 and a 3σ pair mismatch of 3.24%, against 2.95% from the matching testbench's 50 samples on the extracted core. The noise estimate holds IOUT1 at its load's DC voltage through a 0 V source read by a current-controlled source and integrates the `.noise` output from 0.1 Hz to 10 kHz with the default SPARSE solver: 71.7 pA rms at tt (0.029% of 250 nA), of whose power 13% comes from the res_high_po network and 32% is flicker noise. With IOUT1 on its load instead the figure is the same to 0.0001%, since the mirror's output resistance keeps the load's noise out of the output current. The model's density S(f) = white + flicker/f^γ is fitted to the held spectrum, which gives 0.598 pA/√Hz white, 9.99 pA/√Hz at 1 Hz and γ = 0.917 at tt, and its integral over the band is 0.24% above the `.noise` total.
 
 On the tester, `gistral-trim IN.csv OUT.csv` (or `python -m gistral.trim IN.csv OUT.csv`) reads the columns `part,current_na`, writes `part,code,predicted_na,inside`, and prints every part outside the window with their count. A garbled file stops it with the line named, exit code 2 and no output file. Its cases are in `tests/cases/trim_cli/`.
 
@@ -186,7 +187,7 @@ The main commands:
 | `make crossings` | runs every bench once at the crossings of the specification's ranges and writes `doc/crossings.md` (outside CI) |
 | `make picture` | draws `doc/gistral_core_layout.png` from the layout |
 
-A whole run of `.ci/run` took 12 min 50 s of wall time on 8 cores, in a clean clone of commit 93ae65c with an empty HOME on 2026-12-25, inside the 30 minutes allowed. Of that, the macro's sign-off spent 556 s on its rows and 139 s on its three planted faults, and the core's sign-off under two minutes.
+A whole run of `.ci/run` took 12 min 30 s of wall time on 8 cores, in a clean clone of commit 00451a0 with an empty HOME on 2026-12-25, inside the 30 minutes allowed. Of that, the macro's sign-off spent 557 s on its rows and 126 s on its three planted faults, and the core's sign-off under two minutes.
 
 ## Files
 

@@ -21,7 +21,7 @@ Every output was simulated into the next stage that the macro is meant for, an n
 
 At power-up the start-up circuit pulls the mirror gates PG and PC down until the core's replica leg carries current, then releases them. The outputs reach 95% of their final current within 17.1 µs of the supply reaching 1.6 V at every corner (sign-off run, worst at ss_cold with a 1 µs ramp) and within 6.7 µs at tt. The core has a second, zero-current state, and the start-up must leave it from every state. It does so from PG and PC forced to 0 V and to VDD, and in all 20 mismatch samples at tt with both ramps.
 
-With a 1 µs ramp each output carries a surge while the supply rises, which is the displacement current of the output devices' drain junctions, followed by a settling overshoot of about 11% (plot below). The largest single output reaches 1.55 times its final current at tt and 2.63 times at ff_hot (sign-off run), and at most 3.60 times at the crossing ff, 1.98 V, 0 C, resistors high (`make crossings`, `doc/crossings.md`). With a 1 ms ramp the peak is within 2.2% of the final current.
+With a 1 µs ramp each output carries a surge while the supply rises. It is capacitive current from the rising supply and ends with the ramp, and a settling overshoot of about 11% follows once the core starts (plot below). The largest single output reaches 1.55 times its final current at tt and 2.63 times at ff_hot (sign-off run), and at most 3.60 times at the crossing ff, 1.98 V, 0 C, resistors high (`make crossings`, `doc/crossings.md`). With a 1 ms ramp the peak is within 2.2% of the final current.
 
 The current is close to (kT/q)·ln(K_eff)/R. It rises by 19% from 0 to 70 C at a fixed code (233.9 nA to 281.9 nA at code 16, tt, plots), while I·R/T stays within 0.46% of its 27 C value over the same range (sign-off run).
 
@@ -105,7 +105,9 @@ with R(T, code) = R_unit(T)·(53 + 31 − code) + R_switch and K_eff(I) = K_eff,
 | a | 0.0713 | 0.0770 | 0.0645 |
 | s (%/V) | 0.169 | 0.161 | 0.176 |
 
-A part trimmed at 27 C and 1.8 V and then taken to the corner's own supply and temperature is predicted within 0.02% at tt, 0.71% at ss_cold (0 C) and 0.79% at ff_hot (70 C), against at most 2% (sign-off run, row model_agreement). The model holds K_eff constant with temperature, which is where those errors come from.
+The output noise density is S(f) = white + flicker/f^γ, fitted to the `.noise` spectrum of IOUT1 (`gistral.model.noise_density`). At tt the white floor is 0.598 pA/√Hz, the flicker term 9.99 pA/√Hz at 1 Hz and γ 0.917, and its integral from 0.1 Hz to 10 kHz is within 0.24% of the `.noise` total (model testbench).
+
+A part trimmed at 27 C and 1.8 V and then taken to the corner's own supply and temperature is predicted within 0.02% at tt, 0.71% at ss_cold (0 C) and 0.79% at ff_hot (70 C), against at most 2% (sign-off run, row model_agreement). The errors come from temperature rather than process: at tt the same model is 0.72% low at 0 C and 0.77% high at 70 C (plots), because it holds K_eff constant while the transistors' I·R/T departs slightly from a constant.
 
 ## Layout
 
