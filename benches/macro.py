@@ -3,12 +3,20 @@
 import pathlib
 import re
 import subprocess
+import sys
 
 from gistral.network import SEGMENT_UNITS
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 FLOOR_NA = 125.0
+
+# Running state of the core, as in the supply and tracking testbenches
+# The core also has a zero-current solution, so every operating point is checked against FLOOR_NA.
+NODESET = ".nodeset v(xdut.ng)=0.43 v(xdut.pg)=1.1 v(xdut.pc)=0.8 v(xdut.nc)=0.68 v(xdut.rt)=0.064"
+
+# Control lines before a wrdata that read_wrdata can parse
+WRDATA = ["set wr_singlescale", "set wr_vecnames"]
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|Timestep too small|"
                    r"no such command|^Undefined parameter|Unable to open input file|failed!")
 VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
@@ -69,3 +77,29 @@ def simulate(folder, name, deck):
     if done.returncode or found:
         raise Refused(f"ngspice failed in {name}: {found[0] if found else f'exit code {done.returncode}'}, see {log}")
     return {key.lower(): float(value) for key, value in VALUE.findall(text)}
+
+
+def read_wrdata(path):
+    """{column: values} of a wrdata file written after the WRDATA lines, or a refusal."""
+    if not path.is_file():
+        raise Refused(f"the run wrote no {path.name}")
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(rows) < 2:
+        raise Refused(f"{path.name} holds no data")
+    names, data = rows[0], rows[1:]
+    try:
+        columns = {name: [float(row[index]) for row in data] for index, name in enumerate(names)}
+    except (IndexError, ValueError):
+        raise Refused(f"{path.name} holds a line that does not match its {len(names)} columns") from None
+    if any(len(row) != len(names) for row in data):
+        raise Refused(f"{path.name} holds a line that does not match its {len(names)} columns")
+    return columns
+
+
+def main_guard(name, main, nothing="no figures"):
+    """Run a script's main, and turn a refusal into a message and exit code 1."""
+    try:
+        main()
+    except Refused as error:
+        print(f"{name}: {nothing}, {error}", file=sys.stderr)
+        sys.exit(1)

@@ -11,10 +11,11 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT / "python"), str(ROOT / "benches")]
 
-from macro import FLOOR_NA, Refused, load, macro_cells, pin_sources, simulate  # noqa: E402
+from macro import (FLOOR_NA, NODESET, WRDATA, Refused, load, macro_cells, main_guard, pin_sources,  # noqa: E402
+                   read_wrdata, simulate)
 from gistral import model  # noqa: E402
 from gistral.constants import CORNERS  # noqa: E402
-from gistral.network import DEFAULT_CODE, resistor_units  # noqa: E402
+from gistral.network import DEFAULT_CODE, SEGMENT_UNITS, resistor_units  # noqa: E402
 from gistral.trim import predicted_na, trim  # noqa: E402
 
 FIT_CODES = (0, DEFAULT_CODE, 31)
@@ -23,9 +24,8 @@ TEMPS = range(-3, 78, 10)
 TEST_CURRENT = 250e-9
 NOISE_BAND = (0.1, 10e3)
 
-# Running state of the core, as in the supply and tracking testbenches
-# The core also has a zero-current solution, so every operating point is checked against the floor.
-NODESET = ".nodeset v(xdut.ng)=0.43 v(xdut.pg)=1.1 v(xdut.pc)=0.8 v(xdut.nc)=0.68 v(xdut.rt)=0.064"
+# Diffusion of a leg half's fingers, 0.29 um from gate to contact edge
+DIFFUSION_UM = 0.29
 
 
 def macro_deck(header, cells, code, vdd, temp, tied=False, hold=None, noise=None):
@@ -59,8 +59,8 @@ def macro_deck(header, cells, code, vdd, temp, tied=False, hold=None, noise=None
         lines += ["let load_v = v(l1)", "print load_v"]
     if noise:
         low, high = NOISE_BAND
-        lines += [f"noise v(sensed) vdd dec 20 {low:g} {high:g} 1", "setplot noise1", "set wr_singlescale",
-                  "set wr_vecnames", f"wrdata {noise} onoise_spectrum", "setplot noise2", "print all"]
+        lines += [f"noise v(sensed) vdd dec 20 {low:g} {high:g} 1", "setplot noise1", *WRDATA,
+                  f"wrdata {noise} onoise_spectrum", "setplot noise2", "print all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -72,7 +72,7 @@ def network_deck(header):
              "vpin pin 0 1.8"]
     for code in FIT_CODES:
         pins = []
-        for bit in reversed(range(5)):
+        for bit in reversed(range(len(SEGMENT_UNITS))):
             if code >> bit & 1:
                 lines.append(f"rg{code}_{bit} pin g{code}_{bit} 1k")
                 pins.append(f"g{code}_{bit}")
@@ -81,17 +81,19 @@ def network_deck(header):
         lines += [f"i{code} 0 rt{code} {TEST_CURRENT:g}", f"x{code} rt{code} 0 {' '.join(pins)} gistral_trim_replica"]
     vectors = " ".join(f"v(rt{code})" for code in FIT_CODES)
     lines += ["", ".control", "set num_threads=1", f"dc temp {TEMPS[0]} {TEMPS[-1]} {TEMPS.step}",
-              "set wr_singlescale", "set wr_vecnames", f"wrdata network.txt {vectors}", ".endc", ".end"]
+              *WRDATA, f"wrdata network.txt {vectors}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def gm_id_deck(header, current_na, vdd, temp):
-    """gm/ID of one output leg, two pfet_01v8 halves as a diode at the leg's current."""
+    """gm/ID of one output leg, its two pfet_01v8 halves as a diode at the leg's current."""
+    width, length = model.LEG_WIDTH_UM / 2, model.LEG_LENGTH_UM
+    area, perimeter = width * DIFFUSION_UM, 2 * (width + DIFFUSION_UM)
     lines = ["* Gistral model, gm/ID of an output leg", f".include {header}", f".temp {temp}", "",
              f"vsource source 0 {vdd}"]
     for half in (1, 2):
-        lines.append(f"xhalf{half} gate gate source source sky130_fd_pr__pfet_01v8 w=240 l=0.75 "
-                     "ad=69.6 as=69.6 pd=480.58 ps=480.58")
+        lines.append(f"xhalf{half} gate gate source source sky130_fd_pr__pfet_01v8 w={width:g} l={length:g} "
+                     f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}")
     lines += ["ileg gate 0 1n", "", ".control", "set num_threads=1"]
     for name, scale in (("low", 1.0), ("high", 1.02)):
         lines += [f"alter ileg dc = {current_na * scale * 1e-9:.6e}", "op", f"set vgate_{name} = $&v(gate)"]
@@ -111,35 +113,27 @@ def operating_point(folder, header, cells, name, code, vdd, temp, tied=False):
 
 
 def network_run(folder, header):
-    print("model: trim network replica alone, 0 to 70 C")
+    print(f"model: trim network replica alone, {TEMPS[0]} to {TEMPS[-1]} C")
     simulate(folder, "network", network_deck(header))
-    path = folder / "network.txt"
-    if not path.exists():
-        raise Refused("the network run wrote no network.txt")
-    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    header_row, data = rows[0], rows[1:]
-    if len(data) != len(TEMPS) or len(header_row) != 1 + len(FIT_CODES):
-        raise Refused(f"network.txt holds {len(data)} rows of {len(header_row)} columns, "
-                      f"expected {len(TEMPS)} of {1 + len(FIT_CODES)}")
-    temps = [float(row[0]) for row in data]
-    resistances = {code: [float(row[1 + index]) / TEST_CURRENT for row in data]
-                   for index, code in enumerate(FIT_CODES)}
-    return temps, resistances
+    columns = read_wrdata(folder / "network.txt")
+    names = ["temp-sweep", *(f"v(rt{code})" for code in FIT_CODES)]
+    if list(columns) != names or len(columns["temp-sweep"]) != len(TEMPS):
+        raise Refused(f"network.txt holds {', '.join(columns)} over {len(columns['temp-sweep'])} points, "
+                      f"expected {', '.join(names)} over {len(TEMPS)}")
+    resistances = {code: [value / TEST_CURRENT for value in columns[f"v(rt{code})"]] for code in FIT_CODES}
+    return columns["temp-sweep"], resistances
 
 
 def spectrum(path):
     """Frequencies and output noise densities that a noise run wrote."""
-    if not path.exists():
-        raise Refused(f"the noise run wrote no {path.name}")
-    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    try:
-        data = [(float(row[0]), float(row[1])) for row in rows[1:]]
-    except (IndexError, ValueError):
-        raise Refused(f"{path.name} holds a line that is not a frequency and a density") from None
+    columns = read_wrdata(path)
+    if list(columns) != ["frequency", "onoise_spectrum"]:
+        raise Refused(f"{path.name} holds {', '.join(columns)}, not frequency and onoise_spectrum")
+    frequencies = columns["frequency"]
     low, high = NOISE_BAND
-    if len(data) < 20 or abs(data[0][0] / low - 1) > 1e-6 or abs(data[-1][0] / high - 1) > 1e-6:
+    if len(frequencies) < 20 or abs(frequencies[0] / low - 1) > 1e-6 or abs(frequencies[-1] / high - 1) > 1e-6:
         raise Refused(f"{path.name} does not span {low:g} to {high:g} Hz")
-    return [row[0] for row in data], [row[1] for row in data]
+    return frequencies, columns["onoise_spectrum"]
 
 
 DEVICE_PART = re.compile(r"^(.*)[._][^._]+$")
@@ -284,8 +278,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except Refused as error:
-        print(f"model: no figures, {error}", file=sys.stderr)
-        sys.exit(1)
+    main_guard("model", main)

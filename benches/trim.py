@@ -9,8 +9,9 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT / "python"), str(ROOT / "cells"), str(ROOT / "benches")]
 
 from gen_trim import segment_nodes  # noqa: E402
-from macro import FLOOR_NA, Refused, load, macro_cells, pin_sources, simulate  # noqa: E402
-from gistral.trim import DEFAULT_CODE, SEGMENT_UNITS, resistor_units, trim  # noqa: E402
+from macro import FLOOR_NA, Refused, load, macro_cells, main_guard, pin_sources, simulate  # noqa: E402
+from gistral.network import DEFAULT_CODE, SEGMENT_UNITS, resistor_units  # noqa: E402
+from gistral.trim import trim  # noqa: E402
 
 
 def macro_deck(header, cells, code, tied):
@@ -122,8 +123,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except Refused as error:
-        print(f"trim: no figures, {error}", file=sys.stderr)
-        sys.exit(1)
+    main_guard("trim", main)

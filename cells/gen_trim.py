@@ -8,7 +8,7 @@ HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent / "python"))
 
 from gistral.network import (FIXED_UNITS, SEGMENT_UNITS, SWITCH_LENGTH_UM, SWITCH_WIDTH_UM,  # noqa: E402
-                          UNIT_LENGTH_UM, UNIT_WIDTH_UM)
+                             UNIT_LENGTH_UM, UNIT_WIDTH_UM)
 
 # Diffusion of a single-finger switch, 0.29 um from gate to contact edge
 DIFFUSION_UM = 0.29

@@ -8,7 +8,8 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "python"))
-from gistral.network import FIXED_UNITS, SEGMENT_UNITS, UNIT_LENGTH_UM, UNIT_WIDTH_UM  # noqa: E402
+from gistral.network import (FIXED_UNITS, SEGMENT_UNITS, SWITCH_LENGTH_UM, SWITCH_WIDTH_UM,  # noqa: E402
+                             UNIT_LENGTH_UM, UNIT_WIDTH_UM)
 
 # Layers, GDS layer and datatype
 LAYERS = {
@@ -184,17 +185,13 @@ def tap(canvas, kind, x1, y1, x2, y2):
     canvas.box("tap", x1, y1, x2, y2)
     implant = "psdm" if kind == "p" else "nsdm"
     canvas.box(implant, x1 - IMPLANT_MARGIN, y1 - IMPLANT_MARGIN, x2 + IMPLANT_MARGIN, y2 + IMPLANT_MARGIN)
-    horizontal = x2 - x1 > y2 - y1
-    if horizontal:
-        canvas.cuts("licon", CONTACT, 0.17, x1, y1, x2, y2, 0.12, 0.12)
-        canvas.box("li", x1 + 0.04, y1 + 0.04, x2 - 0.04, y2 - 0.04)
-        canvas.cuts("mcon", CONTACT, 0.19, x1 + 0.04, y1 + 0.04, x2 - 0.04, y2 - 0.04, 0.06, 0.0)
-        canvas.box("met1", x1, y1, x2, y2)
-    else:
-        canvas.cuts("licon", CONTACT, 0.17, x1, y1, x2, y2, 0.12, 0.12)
-        canvas.box("li", x1 + 0.04, y1 + 0.04, x2 - 0.04, y2 - 0.04)
-        canvas.cuts("mcon", CONTACT, 0.19, x1 + 0.04, y1 + 0.04, x2 - 0.04, y2 - 0.04, 0.0, 0.06)
-        canvas.box("met1", x1, y1, x2, y2)
+    canvas.cuts("licon", CONTACT, 0.17, x1, y1, x2, y2, 0.12, 0.12)
+    canvas.box("li", x1 + 0.04, y1 + 0.04, x2 - 0.04, y2 - 0.04)
+
+    # Keep the mcons 0.06 um from the li ends along the strip
+    margins = (0.06, 0.0) if x2 - x1 > y2 - y1 else (0.0, 0.06)
+    canvas.cuts("mcon", CONTACT, 0.19, x1 + 0.04, y1 + 0.04, x2 - 0.04, y2 - 0.04, *margins)
+    canvas.box("met1", x1, y1, x2, y2)
 
 
 def tap_ring(canvas, kind, x1, y1, x2, y2):
@@ -496,9 +493,9 @@ STRIP_W = UNIT_WIDTH_UM
 BODY = UNIT_LENGTH_UM
 TRACK = 0.32
 TRACK_PITCH = 0.6
-SWITCH_W = 5.0
-SWITCH_L = 0.15
 SWITCH_FINGERS = 8
+SWITCH_W = SWITCH_WIDTH_UM / SWITCH_FINGERS
+SWITCH_L = SWITCH_LENGTH_UM
 SWITCH_OVERHANG = 0.7
 SWITCH_SPAN = SWITCH_FINGERS * (SWITCH_L + DIFF_BEYOND_GATE) + DIFF_BEYOND_GATE
 EDGE = 0.2

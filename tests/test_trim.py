@@ -8,8 +8,8 @@ import sys
 
 import pytest
 
-from gistral.trim import (DEFAULT_CODE, FIXED_UNITS, SEGMENT_UNITS, predicted_na, resistor_units, trim,
-                          trim_code)
+from gistral.network import DEFAULT_CODE, FIXED_UNITS, SEGMENT_UNITS, resistor_units
+from gistral.trim import predicted_na, trim, trim_code
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 

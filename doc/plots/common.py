@@ -18,17 +18,15 @@ matplotlib.use("Agg")
 
 import matplotlib.pyplot as pyplot  # noqa: E402
 
-from macro import FLOOR_NA, Refused, load, macro_cells, pin_sources, simulate  # noqa: E402,F401
+from macro import (FLOOR_NA, NODESET, WRDATA, Refused, load, macro_cells, main_guard,  # noqa: E402,F401
+                   pin_sources, read_wrdata, simulate)
+from gistral.network import SEGMENT_UNITS  # noqa: E402
 
 EXTRACTED = ROOT / "build" / "extracted" / "gistral_core.spice"
 NEXT_STAGE = ROOT / "benches" / "next_stage.spice"
 SCRATCH = ROOT / "build" / "plots"
 DOC = ROOT / "doc"
 PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-
-# Running state of the core, as in the benches
-# The core also has a zero-current solution, so every point read is checked against FLOOR_NA.
-NODESET = ".nodeset v(xdut.ng)=0.43 v(xdut.pg)=1.1 v(xdut.pc)=0.8 v(xdut.nc)=0.68 v(xdut.rt)=0.064"
 
 UNDRAWN = ("gistral_casbias", "gistral_startup")
 MEAN = "(i(vs1) + i(vs2) + i(vs3) + i(vs4))/4"
@@ -114,15 +112,16 @@ class Run:
         return simulate(self.folder, name, deck)
 
     def table(self, name):
-        """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
-        path = self.folder / name
-        if not path.is_file():
-            raise Refused(f"the run wrote no {path}")
-        rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
-        if len(rows) < 2:
-            raise Refused(f"{path} holds no data")
-        names, data = rows[0], rows[1:]
-        return {key: [float(row[index]) for row in data] for index, key in enumerate(names)}
+        """Columns of a wrdata file that a run wrote in the scratch folder."""
+        return read_wrdata(self.folder / name)
+
+    def mean_sweep(self, title, body, analysis, scale, where):
+        """The sweep's scale and the mean output in nA along it, refused if any point left the running state."""
+        control = [analysis, f"let imean_na = {MEAN}*1e9", *WRDATA, "wrdata sweep.txt imean_na"]
+        self.simulate("sweep", self.deck(title, body, control))
+        table = self.table("sweep.txt")
+        require_running(table["imean_na"], where)
+        return table[scale], table["imean_na"]
 
 
 def supply_lines(vdd, code, supply=None, high=None, tracking=False):
@@ -133,7 +132,7 @@ def supply_lines(vdd, code, supply=None, high=None, tracking=False):
     """
     lines = [supply or f"vdd vdd 0 {vdd:g}", "vss vss 0 0"]
     if tracking:
-        for bit in reversed(range(5)):
+        for bit in reversed(range(len(SEGMENT_UNITS))):
             drive = f"et{bit} t{bit}s 0 vdd 0 1" if code >> bit & 1 else f"vt{bit} t{bit}s 0 0"
             lines += [drive, f"rt{bit} t{bit}s trim{bit} 1k"]
     else:
@@ -186,10 +185,3 @@ def extracted_source(corner, extra=""):
     return (f"ngspice runs of the extracted core ({EXTRACTED.relative_to(ROOT)}) at {corner.describe()}"
             f"{extra}, scratch in build/plots")
 
-
-def main_guard(name, main):
-    try:
-        main()
-    except Refused as error:
-        print(f"{name}: no plot, {error}", file=sys.stderr)
-        sys.exit(1)

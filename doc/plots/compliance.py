@@ -22,7 +22,7 @@ def sweep(corner):
     body = [*common.supply_lines(corner.vdd, DEFAULT_CODE), "vs1 iout1 f1 0", "vf1 f1 0 0",
             *common.loaded_outputs(skip=(1,))]
     control = [f"dc vf1 0 {top:.4f} {top / POINTS:.6f}", f"let imean_na = {common.MEAN}*1e9",
-               "let iout1_na = i(vs1)*1e9", "set wr_singlescale", "set wr_vecnames",
+               "let iout1_na = i(vs1)*1e9", *common.WRDATA,
                "wrdata sweep.txt iout1_na imean_na"]
     run.simulate("sweep", run.deck(f"IOUT1 forced, code {DEFAULT_CODE}", body, control))
     table = run.table("sweep.txt")
@@ -60,4 +60,4 @@ def main():
         print(f"{NAME}: {corner.name}, IOUT1 change over 0 to {voltages[-1]:.2f} V {change:.3f} %")
 
 if __name__ == "__main__":
-    common.main_guard(NAME, main)
+    common.main_guard(NAME, main, "no plot")

@@ -38,7 +38,7 @@ def main():
     low, high = BAND
     control = ["op", f"let iout_mean_na = {common.MEAN}*1e9", "print iout_mean_na",
                f"noise v(sensed) vdd dec {POINTS_PER_DECADE} {low:g} {high:g}",
-               "setplot noise1", "set wr_singlescale", "set wr_vecnames", "wrdata spectrum.txt onoise_spectrum",
+               "setplot noise1", *common.WRDATA, "wrdata spectrum.txt onoise_spectrum",
                "setplot noise2", "print onoise_total"]
     held = run.simulate("held", run.deck(f"IOUT1 held at {hold:.4f} V", body, control))
     log_text = (run.folder / "held.log").read_text(errors="replace")
@@ -80,4 +80,4 @@ def main():
 
 
 if __name__ == "__main__":
-    common.main_guard(NAME, main)
+    common.main_guard(NAME, main, "no plot")

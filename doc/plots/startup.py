@@ -29,7 +29,7 @@ def main():
     body = [".option method=gear", "", *drive, *common.loaded_outputs()]
     control = ["save v(vdd) i(vs1) i(vs2) i(vs3) i(vs4)", f"tran {STEP:g} {stop:g}",
                *(f"let iout{index}_na = i(vs{index})*1e9" for index in range(1, 5)),
-               "set wr_singlescale", "set wr_vecnames",
+               *common.WRDATA,
                "wrdata ramp.txt v(vdd) iout1_na iout2_na iout3_na iout4_na"]
     run.simulate("ramp", run.deck(f"{RAMP * 1e6:g} us supply ramp at code {DEFAULT_CODE}", body, control,
                                   nodeset=False))
@@ -85,4 +85,4 @@ def main():
 
 
 if __name__ == "__main__":
-    common.main_guard(NAME, main)
+    common.main_guard(NAME, main, "no plot")

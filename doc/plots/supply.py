@@ -23,12 +23,8 @@ def main():
 
     # Sweep the supply at the default code, TRIM4 following it
     body = [*common.supply_lines(corner.vdd, DEFAULT_CODE, tracking=True), *common.loaded_outputs()]
-    control = [f"dc vdd {SUPPLY[0]} {SUPPLY[1]} {SUPPLY[2]}", f"let imean_na = {common.MEAN}*1e9",
-               "set wr_singlescale", "set wr_vecnames", "wrdata sweep.txt imean_na"]
-    run.simulate("sweep", run.deck(f"supply sweep at code {DEFAULT_CODE}", body, control))
-    table = run.table("sweep.txt")
-    supplies, means = table["v-sweep"], table["imean_na"]
-    common.require_running(means, "the supply sweep")
+    supplies, means = run.mean_sweep(f"supply sweep at code {DEFAULT_CODE}", body,
+                                     f"dc vdd {SUPPLY[0]} {SUPPLY[1]} {SUPPLY[2]}", "v-sweep", "the supply sweep")
 
     # Draw the model over it
     nearest = {vdd: min(range(len(supplies)), key=lambda position: abs(supplies[position] - vdd)) for vdd in QUOTED}
@@ -52,4 +48,4 @@ def main():
 
 
 if __name__ == "__main__":
-    common.main_guard(NAME, main)
+    common.main_guard(NAME, main, "no plot")

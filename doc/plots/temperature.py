@@ -20,12 +20,8 @@ def main():
 
     # Sweep the temperature at the default code
     body = [*common.supply_lines(corner.vdd, DEFAULT_CODE), *common.loaded_outputs()]
-    control = [f"dc temp {TEMPS[0]} {TEMPS[1]} {TEMPS[2]}", f"let imean_na = {common.MEAN}*1e9",
-               "set wr_singlescale", "set wr_vecnames", "wrdata sweep.txt imean_na"]
-    run.simulate("sweep", run.deck(f"temperature sweep at code {DEFAULT_CODE}", body, control))
-    table = run.table("sweep.txt")
-    temps, means = table["temp-sweep"], table["imean_na"]
-    common.require_running(means, "the temperature sweep")
+    temps, means = run.mean_sweep(f"temperature sweep at code {DEFAULT_CODE}", body,
+                                  f"dc temp {TEMPS[0]} {TEMPS[1]} {TEMPS[2]}", "temp-sweep", "the temperature sweep")
 
     # Draw the model over it
     parameters = CORNERS["tt"]
@@ -47,4 +43,4 @@ def main():
 
 
 if __name__ == "__main__":
-    common.main_guard(NAME, main)
+    common.main_guard(NAME, main, "no plot")

@@ -9,7 +9,7 @@ import concurrent.futures
 import common
 from gistral import model
 from gistral.constants import CORNERS
-from gistral.network import CODES, DEFAULT_CODE
+from gistral.network import CODES, DEFAULT_CODE, SEGMENT_UNITS
 from gistral.trim import WINDOW_NA
 
 NAME = "trim_codes"
@@ -26,7 +26,7 @@ def main():
     for part in range(DECKS):
         control = []
         for code in CODES[part::DECKS]:
-            for bit in reversed(range(5)):
+            for bit in reversed(range(len(SEGMENT_UNITS))):
                 level = corner.vdd if code >> bit & 1 else 0
                 control.append(f"alter vt{bit} dc = {level:g}")
             control += ["op", f"let mean_code{code} = {common.MEAN}*1e9", f"print mean_code{code}"]
@@ -66,4 +66,4 @@ def main():
 
 
 if __name__ == "__main__":
-    common.main_guard(NAME, main)
+    common.main_guard(NAME, main, "no plot")

@@ -7,7 +7,7 @@ import sys
 
 from . import model
 from .constants import CORNERS
-from .network import CODES, DEFAULT_CODE, FIXED_UNITS, SEGMENT_UNITS, resistor_units  # noqa: F401
+from .network import CODES, DEFAULT_CODE, resistor_units
 
 TYPICAL = CORNERS["tt"]
 
