@@ -88,7 +88,13 @@ The schematic figures come from `signoff sim signoff/gistral.toml function trim 
 | startup_from_high | 9.31 µs | 10.55 µs | +1.24 µs | 4.1 µs |
 | startup_mismatch | 7.94 µs | 8.16 µs | +0.22 µs | 4.2 µs |
 | startup_overshoot | 3.10 | 2.63 | −0.47 | 0.09 |
+| model_agreement | 0.772% | 0.788% | +0.016% | 0.12% |
+| noise | 0.03138% | 0.03139% | +0.00001% | 0.0069% |
+| trim_constants | 7.43% (misses) | 0.00039% | −7.43% | none, the schematic misses |
 
+The three model rows come from `signoff sim signoff/gistral.toml model --schematic --corner tt,ss_cold,ff_hot` of 2026-12-25, run after the K_eff correction, beside the Results table.
+
+- trim_constants: the committed constants are fitted on the extracted core, so the schematic is held against another netlist's fit. Its supply slope s is 0.158%/V against 0.169%/V at tt (6.7%), and 0.149 against 0.161%/V at ss_cold (7.4%), while K_eff,0 and a move by 0.04% at most and R_unit and R_switch not at all. The row guards the netlist that sign-off simulates, which is the extracted one.
 - matching and trimmed_mean_mismatch: the extracted core has 441 device instances against 40, so the same fixed seeds draw mismatch for other devices, and the samples are other parts. A 3σ taken from 50 samples has a standard error near 10% (1/sqrt(98)), which covers the move of 0.33%. Every trimmed mismatch sample stays within 1% of 250 nA.
 - startup and startup_overshoot: most of the extracted capacitance on PG and PC couples to VDD and to the legs' drains (see Budgets), which holds PG and PC up with the supply during the ramp. The surge is smaller, and at ss_cold the start-up has further to pull them. The same capacitance put from PG (478 fF) and PC (412 fF) to VDD in the schematic moved t95 at ss_cold from 12.85 to 16.08 µs and the peak at ff_hot from 3.10 to 2.85, in `signoff sim signoff/gistral.toml startup --schematic --samples 0 --at ramp=1e-6` runs in a scratch clone, which are not kept. Put to VSS instead, the same capacitance gave 8.01 µs and 3.35, so the direction of the coupling, not its size, sets the move.
 
@@ -108,7 +114,7 @@ with R(T, code) = R_unit(T)·(53 + 31 − code) + R_switch and K_eff(I) = K_eff,
 
 The errors come from temperature rather than process. At tt the same model is 0.72% low at 0 C and 0.77% high at 70 C against the extracted core (`make plots`, temperature plot), because it holds K_eff constant while the transistors' I·R/T departs slightly from a constant (row gm_tracking, 0.46% at most).
 
-The trim routine's prediction from code 16 to another code scales the count ratio R(16)/R(code) by ln K_eff(I(code))/ln K_eff(I(16)), with K_eff,0 and a taken from the constants that `python/gen_constants.py` fits from model testbench runs at tt, ss_cold and ff_hot and writes to `python/gistral/constants.py` (`make constants`). Only the tt constants enter the routine. At every corner the model testbench also compares the constants that it fits with the committed ones, and the own row trim_constants fails when any has moved by more than 0.01%, so a change of the circuit cannot leave them stale. The model testbench prints the prediction error at codes 0, 16 and 31 against the mean of the four separate outputs at 27 C and 1.8 V, from the tied mean at code 16, with and without the correction.
+The trim routine's prediction from code 16 to another code scales the count ratio R(16)/R(code) by ln K_eff(I(code))/ln K_eff(I(16)), with K_eff,0 and a taken from the constants that `python/gen_constants.py` fits from model testbench runs at tt, ss_cold and ff_hot and writes to `python/gistral/constants.py` (`make constants`). Only the tt constants enter the routine. At every corner the model testbench also compares the constants that it fits with the committed ones, and the own row trim_constants fails when any has moved by more than 0.01%, so a change of the circuit cannot leave them stale. In the sign-off run the model testbench prints the prediction error at codes 0, 16 and 31 against the mean of the four separate outputs at 27 C and 1.8 V, from the tied mean at code 16, with and without the correction (extracted core).
 
 | Code | tt, count ratio | tt, corrected | ss_cold, count ratio | ss_cold, corrected | ff_hot, count ratio | ff_hot, corrected |
 |---|---|---|---|---|---|---|

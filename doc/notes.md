@@ -99,4 +99,4 @@ The first choice of planted circuit fault for the model row was TRIM0 and TRIM1 
 
 ## Model testbench pitfalls
 
-The gm/ID run first kept the two gate voltages as vectors, which ngspice drops when the next `op` makes a new plot, and the run stopped on an invalid expression. The two voltages are kept as control variables, as the function testbench does. The model's temperature and supply terms are fitted at 27 C and 1.8 V and checked at the corner's own conditions, so the trimmed part's error reads 0.02% at tt and 0.71% and 0.78% at ss_cold and ff_hot, where K_eff's own small change with temperature is not in the model.
+The gm/ID run first kept the two gate voltages as vectors, which ngspice drops when the next `op` makes a new plot, and the run stopped on an invalid expression. The two voltages are kept as control variables, as the function testbench does. The first run of the testbench with the patch of fault_circuit_model applied stopped with a TypeError, because a local figure named `predicted_na` hid the routine's function of that name, which the prediction table calls next. The figure is now `model_na`. The model's temperature and supply terms are fitted at 27 C and 1.8 V and checked at the corner's own conditions, so the trimmed part's error reads 0.02% at tt and 0.71% and 0.79% at ss_cold and ff_hot (sign-off run of 2026-12-25, extracted core), where K_eff's own small change with temperature is not in the model.
