@@ -7,8 +7,8 @@ import sys
 HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent / "python"))
 
-from gistral.network import (FIXED_UNITS, SEGMENT_UNITS, SWITCH_LENGTH_UM, SWITCH_WIDTH_UM,  # noqa: E402
-                             UNIT_LENGTH_UM, UNIT_WIDTH_UM)
+from gistral.network import (DIODE_SIDE_UM, FIXED_UNITS, SEGMENT_UNITS, SWITCH_LENGTH_UM,  # noqa: E402
+                             SWITCH_WIDTH_UM, UNIT_LENGTH_UM, UNIT_WIDTH_UM)
 
 # Diffusion of a single-finger switch, 0.29 um from gate to contact edge
 DIFFUSION_UM = 0.29
@@ -23,6 +23,13 @@ def switch(name, top, bottom, gate):
     perimeter = 2 * (SWITCH_WIDTH_UM + DIFFUSION_UM)
     return (f"x{name} {top} {gate} {bottom} VSS sky130_fd_pr__nfet_01v8 w={SWITCH_WIDTH_UM:g} l={SWITCH_LENGTH_UM:g} "
             f"ad={area:.3f} as={area:.3f} pd={perimeter:.2f} ps={perimeter:.2f}")
+
+
+def antenna_diode(name, pin):
+    # Area and perimeter in the kit's diode units, um2 times 1e12 and um times 1e6, as Magic extracts them
+    area = DIODE_SIDE_UM ** 2 * 1e12
+    perimeter = 4 * DIODE_SIDE_UM * 1e6
+    return f"x{name} VSS {pin} sky130_fd_pr__diode_pw2nd_05v5 area={area:.4g} perim={perimeter:.4g}"
 
 
 def segment_nodes():
@@ -59,6 +66,9 @@ def netlist(name="gistral_trim"):
         lines.append(f"* TRIM{bit} shorts the segment, w {SWITCH_WIDTH_UM:g} um at minimum l keeps it under 1% of a unit at every corner "
                      "with RT below 80 mV")
         lines.append(switch(f"msw{bit}", top, node, f"TRIM{bit}"))
+        if name == "gistral_trim":
+            lines.append(f"* antenna n-diode, {DIODE_SIDE_UM:g} um square, so the pin's metal never charges the switch gate alone")
+            lines.append(antenna_diode(f"dant{bit}", f"TRIM{bit}"))
 
     lines += ["", f".ends {name}"]
     return "\n".join(lines) + "\n"

@@ -12,8 +12,8 @@ from draw import (BAR_GAP, DIFF_BEYOND_GATE, GRID, HEAD, IMPLANT_MARGIN, NWELL_M
                   write)
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "python"))
-from gistral.network import (FIXED_UNITS, SEGMENT_UNITS, SWITCH_LENGTH_UM, SWITCH_WIDTH_UM,  # noqa: E402
-                             UNIT_LENGTH_UM, UNIT_WIDTH_UM)
+from gistral.network import (DIODE_SIDE_UM, FIXED_UNITS, SEGMENT_UNITS, SWITCH_LENGTH_UM,  # noqa: E402
+                             SWITCH_WIDTH_UM, UNIT_LENGTH_UM, UNIT_WIDTH_UM)
 
 # PMOS rows
 PMOS_ORDER = ["dummy", "1", "2", "A", "B", "3", "4", "4", "3", "B", "A", "2", "1", "dummy"]
@@ -24,6 +24,15 @@ UNIT_L = 0.75
 CASCODE_L = 1.0
 TRUNK = 0.4             # met2 trunk width
 TRUNK_PITCH = 0.8
+MIDDLE_PITCH = 0.6
+OUTPUT_PITCH = 0.7
+
+# Trunks above the cascodes, bottom up. VDD shields keep every output off its neighbours and off the bias trunks.
+UPPER_TRUNKS = ["shield", "IOUT1", "shield", "IOUT2", "shield", "IOUT3", "shield", "IOUT4", "shield", "NG", "PG"]
+
+# Left-end risers from the PMOS rows down to the channel, offset from the rows' origin
+LEFT_RISERS = {"NG": -0.75, "PG": -1.65, "PC": -2.55}
+RISER_W = 0.5
 LEG_DRAIN = {"1": "p1", "2": "p2", "3": "p3", "4": "p4", "A": "pa", "B": "pb"}
 LEG_OUTPUT = {"1": "IOUT1", "2": "IOUT2", "3": "IOUT3", "4": "IOUT4", "A": "NG", "B": "PG"}
 
@@ -39,13 +48,14 @@ def pmos_rows(canvas, x0, y0):
     # Set the heights, bottom up
     tap_bottom = y0 + 0.6
     unit_y = tap_bottom + TAP_W + 1.2
-    middle = [unit_y + PMOS_FINGER_W + 0.8 + TRUNK_PITCH * k for k in range(6)]
+    middle = [unit_y + PMOS_FINGER_W + 0.8 + MIDDLE_PITCH * k for k in range(6)]
     cascode_y = middle[-1] + TRUNK + 0.8
     pc_bar_y = cascode_y + PMOS_FINGER_W + BAR_GAP
-    upper = [pc_bar_y + 0.33 + 0.8 + TRUNK_PITCH * k for k in range(6)]
+    upper = [pc_bar_y + 0.33 + 0.8 + OUTPUT_PITCH * k for k in range(len(UPPER_TRUNKS))]
     tap_top = upper[-1] + TRUNK + 1.0
     middle_net = dict(zip(["p1", "p2", "pa", "pb", "p3", "p4"], middle))
-    upper_net = dict(zip(["IOUT1", "IOUT2", "NG", "PG", "IOUT3", "IOUT4"], upper))
+    upper_net = {net: y for net, y in zip(UPPER_TRUNKS, upper) if net != "shield"}
+    shields = [y for net, y in zip(UPPER_TRUNKS, upper) if net == "shield"]
 
     # Draw every column
     unit_bar = cascode_bar = None
@@ -98,12 +108,19 @@ def pmos_rows(canvas, x0, y0):
     ports = {}
     for net, y in list(middle_net.items()) + list(upper_net.items()):
         canvas.box("met2", left, y, right, y + TRUNK)
-    canvas.box("met2", left - 1.6, unit_bar[1], right + 1.1, unit_bar[3])
     canvas.box("met2", left - 1.6, upper_net["PG"], right + 1.1, upper_net["PG"] + TRUNK)
-    canvas.box("met2", left, cascode_bar[1], right + 2.0, cascode_bar[3])
     for bar in (unit_bar, cascode_bar):
         canvas.box("npc", left, bar[1] - 0.1, right, bar[3] + 0.1)
-    ports["PC"] = ("met2", right + 1.5, cascode_bar[1], right + 2.0, cascode_bar[3])
+
+    # Take PG, PC and NG out of the left end to their risers
+    riser = {net: (x0 + offset, x0 + offset + RISER_W) for net, offset in LEFT_RISERS.items()}
+    canvas.box("met2", riser["PG"][0], unit_bar[1], right + 1.1, unit_bar[3])
+    canvas.box("met2", riser["PC"][0], cascode_bar[1], right, cascode_bar[3])
+    canvas.box("met2", riser["NG"][0], upper_net["NG"], left, upper_net["NG"] + TRUNK)
+    for net, y1, y2 in (("PG", unit_bar[1], unit_bar[3]), ("PC", cascode_bar[1], cascode_bar[3]),
+                        ("NG", upper_net["NG"], upper_net["NG"] + TRUNK)):
+        canvas.via2(riser[net][0], y1, riser[net][1], y2)
+        ports[net] = ("met3", riser[net][0], y1, riser[net][1], y2)
 
     # Join the two PG trunks with met3 at both ends
     for x in (left - 1.6, right + 0.6):
@@ -122,13 +139,22 @@ def pmos_rows(canvas, x0, y0):
     canvas.box("nwell", ring_left - NWELL_MARGIN, tap_bottom - NWELL_MARGIN, ring_right + NWELL_MARGIN,
                tap_top + TAP_W + NWELL_MARGIN)
 
-    # Bring the outputs and NG out on met2
-    for net in ("IOUT1", "IOUT2", "IOUT3", "IOUT4", "NG"):
+    # Bring the outputs out on met2 to the right edge, each between two shields
+    for net in ("IOUT1", "IOUT2", "IOUT3", "IOUT4"):
         y = upper_net[net]
         canvas.box("met2", left, y, ring_right + 1.0, y + TRUNK)
         ports[net] = ("met2", ring_right + 0.5, y, ring_right + 1.0, y + TRUNK)
-    ports["PG"] = ("met3", left - 1.6, unit_bar[1] - 0.02, left - 1.1, upper_net["PG"] + TRUNK)
+
+    # Tie the shields to the ring's sides and to every tap column
+    for y in shields:
+        canvas.box("met2", ring_left, y, ring_right + 1.0, y + TRUNK)
+        for x in (ring_left, ring_right - TAP_W):
+            canvas.via1(x, y, x + TAP_W, y + TRUNK)
+        for column in range(1, columns):
+            x = left + column * PMOS_PITCH
+            canvas.via2(x - TAP_W / 2, y, x + TAP_W / 2, y + TRUNK)
     ports["PG_link"] = (right + 0.6, unit_bar[1] - 0.02, right + 1.1)
+    ports["risers"] = riser
     ports["VDD"] = ("met1", ring_left, tap_top, ring_right, tap_top + TAP_W)
     ports["bbox"] = (ring_left - NWELL_MARGIN, tap_bottom - NWELL_MARGIN, ring_right + 1.0,
                      tap_top + TAP_W + NWELL_MARGIN)
@@ -274,6 +300,21 @@ SWITCH_OVERHANG = 0.7
 SWITCH_SPAN = SWITCH_FINGERS * (SWITCH_L + DIFF_BEYOND_GATE) + DIFF_BEYOND_GATE
 EDGE = 0.2
 FIRST_STRIP = 1.75
+DIODE_SIDE = DIODE_SIDE_UM
+DIODE_ROOM = 1.6
+
+
+def antenna_diode(canvas, x, y):
+    """An n-diffusion square in the substrate, contacted up to met2 at its centre."""
+    canvas.box("diff", x, y, x + DIODE_SIDE, y + DIODE_SIDE)
+    canvas.box("nsdm", x - IMPLANT_MARGIN, y - IMPLANT_MARGIN, x + DIODE_SIDE + IMPLANT_MARGIN,
+               y + DIODE_SIDE + IMPLANT_MARGIN)
+    canvas.box("diode", x, y, x + DIODE_SIDE, y + DIODE_SIDE)
+    middle_x, middle_y = x + DIODE_SIDE / 2, y + DIODE_SIDE / 2
+    canvas.box("licon", middle_x - 0.085, middle_y - 0.085, middle_x + 0.085, middle_y + 0.085)
+    canvas.box("li", middle_x - 0.17, middle_y - 0.17, middle_x + 0.17, middle_y + 0.17)
+    canvas.box("mcon", middle_x - 0.085, middle_y - 0.085, middle_x + 0.085, middle_y + 0.085)
+    canvas.via1(x, y, x + DIODE_SIDE, y + DIODE_SIDE)
 
 
 def flip(side):
@@ -325,12 +366,12 @@ def trim_array(canvas, x0, y0, fixed=FIXED_UNITS, segments=SEGMENT_UNITS):
 
     # Place the switches under the array, clear of head stubs
     stubs = [x for net in points for x, side in points[net] if side == "bottom"]
-    footprint = SWITCH_SPAN + 2 * SWITCH_OVERHANG
+    footprint = DIODE_ROOM + SWITCH_SPAN + 2 * SWITCH_OVERHANG
     cursor, placed = columns["dummy", 0][0], []
     for gate, low, high in reversed(switches):
         while clash := [x for x in stubs if cursor - 0.6 < x < cursor + footprint + 0.6]:
             cursor = max(clash) + 0.6
-        placed.append((cursor + SWITCH_OVERHANG, gate, low, high))
+        placed.append((cursor + DIODE_ROOM + SWITCH_OVERHANG, gate, low, high))
         cursor += footprint + 0.6
 
     # Gather track spans, bottom for switched nets, top for links that stay on top
@@ -421,6 +462,12 @@ def trim_array(canvas, x0, y0, fixed=FIXED_UNITS, segments=SEGMENT_UNITS):
         canvas.box("met2", pad_x1, y0, pad_x2, bar[3])
         ports[gate] = ("met2", pad_x1, y0, pad_x2, y0 + 0.5)
 
+        # Clamp the pin with an n-diode to the substrate beside the switch
+        diode_x = pad_x1 - DIODE_ROOM + 0.2
+        diode_y = switch_y + 0.5
+        antenna_diode(canvas, diode_x, diode_y)
+        canvas.box("met2", diode_x, bar[1], pad_x2, diode_y + DIODE_SIDE)
+
     # Ring the array and switches with substrate taps
     tap_ring(canvas, "p", x0 + EDGE, tap_bottom, right - EDGE, tap_top + TAP_W)
 
@@ -435,7 +482,8 @@ def trim_array(canvas, x0, y0, fixed=FIXED_UNITS, segments=SEGMENT_UNITS):
 
 # Core floorplan
 GAP = 2.0               # between the trim and NMOS arrays
-CHANNEL_TRACKS = ["RT", "NG2", "NG", "NC"]
+CHANNEL_TRACKS = ["RT", "NG2", "NG", "NC", "PG", "PC"]
+CHANNEL_LEFT = 4.5      # where the bias tracks end, for the casbias and start-up taps
 
 
 def gistral_core(canvas):
@@ -464,27 +512,24 @@ def gistral_core(canvas):
     canvas.box("met2", x1, track["RT"], nmos["RT"][3], track["RT"] + TRUNK)
     pins["RT"] = ("met2", x1, track["RT"], x2 + 1.0, track["RT"] + TRUNK)
 
-    # Run NG2, NG and NC to the macro edge
-    for net in ("NG2", "NG", "NC"):
-        canvas.box("met2", nmos[net][1], track[net], width, track[net] + TRUNK)
-        pins[net] = ("met2", width - 0.5, track[net], width, track[net] + TRUNK)
+    # Drop NG, PG and PC from the left end of the PMOS rows into the channel
+    for net, (x1, x2) in pmos["risers"].items():
+        _, _, y1, _, y2 = pmos[net]
+        canvas.box("met3", x1, track[net], x2, y2)
+        canvas.via2(x1, track[net], x2, track[net] + TRUNK)
 
-    # Drop NG from leg A's cascode drain to its track
-    _, x1, y1, x2, y2 = pmos["NG"]
-    canvas.via2(x1, y1, x2, y2)
-    canvas.via2(x1, track["NG"], x2, track["NG"] + TRUNK)
-    canvas.box("met3", x1, track["NG"], x2, y2)
-
-    # Join MC2's drain to the PG link at the right end of the PMOS rows
+    # Join MC2's drain to the PG track and to the PG link at the right end of the PMOS rows
     _, x1, y1, x2, _ = nmos["PG"]
     link_x1, link_y1, link_x2 = pmos["PG_link"]
     canvas.box("met3", min(x1, link_x1), y1, max(x2, link_x2), link_y1 + 1.0)
-    pins["PG"] = ("met3", min(x1, link_x1), channel[0], max(x2, link_x2), channel[-1] + TRUNK)
+    canvas.via2(x1, track["PG"], x2, track["PG"] + TRUNK)
 
-    # Take PC to the macro edge
-    _, x1, y1, x2, y2 = pmos["PC"]
-    canvas.box("met2", x1, y1, width, y2)
-    pins["PC"] = ("met2", width - 0.5, y1, width, y2)
+    # Run the bias tracks left, over the start-up's place, to the casbias and start-up taps
+    ends = {"NG2": nmos["NG2"][3], "NG": nmos["NG"][3], "NC": nmos["NC"][3], "PG": nmos["PG"][3],
+            "PC": pmos["risers"]["PC"][1]}
+    for net, x2 in ends.items():
+        canvas.box("met2", CHANNEL_LEFT, track[net], x2, track[net] + TRUNK)
+        pins[net] = ("met2", CHANNEL_LEFT, track[net], CHANNEL_LEFT + 0.5, track[net] + TRUNK)
 
     # Tie the trim array's tap ring to the NMOS array's
     canvas.box("met1", trim["bbox"][2] - 0.5, 0.2, nmos_x + 0.5, 0.535)
@@ -497,7 +542,8 @@ def gistral_core(canvas):
     for net, (layer, x1, y1, x2, y2) in pins.items():
         canvas.label(layer, net, (x1 + x2) / 2, (y1 + y2) / 2, x1, y1, x2, y2)
     canvas.box("boundary", 0.0, 0.0, width, height)
-    return width, height
+    return width, height, {**pins, "channel": track, "risers": pmos["risers"], "pmos_bbox": pmos["bbox"],
+                           "trim_bbox": trim["bbox"], "nmos_bbox": nmos["bbox"]}
 
 
 def main():
@@ -505,7 +551,7 @@ def main():
     layout = db.Layout()
     layout.dbu = 0.001
     canvas = Canvas(layout, "gistral_core")
-    width, height = gistral_core(canvas)
+    width, height, _ = gistral_core(canvas)
     print(f"layout: gistral_core is {width:.2f} by {height:.2f} um, {width * height:.0f} um2")
     write(layout, path)
 

@@ -14,6 +14,9 @@ SEGMENT_UNITS = (1, 2, 4, 8, 16)
 SWITCH_WIDTH_UM = 40.0
 SWITCH_LENGTH_UM = 0.15
 
+# Antenna diode on each trim pin, a square of n-diffusion in the substrate
+DIODE_SIDE_UM = 0.8
+
 CODES = range(2 ** len(SEGMENT_UNITS))
 DEFAULT_CODE = 16
 
