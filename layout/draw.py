@@ -99,7 +99,8 @@ def mos(canvas, kind, x0, y0, width, length, fingers, bar="bottom", overhang=0.8
     """A multi-finger MOS with vertical gates joined by a poly bar above or below the diffusion.
 
     The bar carries licons and li along its whole length, so source and drain met1 strips can
-    cross it, and it overhangs the diffusion at both ends for the gate's met1 pads. Strip 0 is a
+    cross it, and it overhangs the diffusion at both ends for the gate's met1 pads (one overhang for
+    both ends, or a left and right pair). Strip 0 is a
     source, and the strips alternate source and drain. Returns the strip positions and the li
     bar's extent.
     """
@@ -124,7 +125,8 @@ def mos(canvas, kind, x0, y0, width, length, fingers, bar="bottom", overhang=0.8
         bar_y1, bar_y2 = y0 + width + BAR_GAP, y0 + width + BAR_GAP + 0.33
         for left, right in gates:
             canvas.box("poly", left, y0 - POLY_ENDCAP, right, bar_y1)
-    bar_x1, bar_x2 = x0 - overhang, x0 + span + overhang
+    left_overhang, right_overhang = overhang if isinstance(overhang, tuple) else (overhang, overhang)
+    bar_x1, bar_x2 = x0 - left_overhang, x0 + span + right_overhang
     canvas.box("poly", bar_x1, bar_y1, bar_x2, bar_y2)
     canvas.box("npc", bar_x1 - 0.1, bar_y1 - 0.1, bar_x2 + 0.1, bar_y2 + 0.1)
     canvas.cuts("licon", CONTACT, 0.17, bar_x1, bar_y1, bar_x2, bar_y2, 0.08, 0.08)
@@ -228,6 +230,9 @@ def gate_pads(canvas, bar, span_left, span_right, via):
     bar_x1, bar_y1, bar_x2, bar_y2 = bar
     pads = []
     for x1, x2 in ((bar_x1, span_left - 0.2), (span_right + 0.2, bar_x2)):
+        # Skip an overhang too short for a pad
+        if x2 - x1 < 0.26:
+            continue
         canvas.li_to_met1(x1, bar_y1, x2, bar_y2)
         pads.append((x1, x2))
         if via:

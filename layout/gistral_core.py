@@ -28,7 +28,9 @@ MIDDLE_PITCH = 0.6
 OUTPUT_PITCH = 0.7
 
 # Trunks above the cascodes, bottom up. VDD shields keep every output off its neighbours and off the bias trunks.
-UPPER_TRUNKS = ["shield", "IOUT1", "shield", "IOUT2", "shield", "IOUT3", "shield", "IOUT4", "shield", "NG", "PG"]
+# The last shield keeps PG 2 um inside the top edge.
+UPPER_TRUNKS = ["shield", "IOUT1", "shield", "IOUT2", "shield", "IOUT3", "shield", "IOUT4", "shield", "NG", "PG",
+                "shield"]
 
 # Left-end risers from the PMOS rows down to the channel, offset from the rows' origin
 LEFT_RISERS = {"NG": -0.75, "PG": -1.65, "PC": -2.55}
@@ -188,9 +190,11 @@ NMOS_TRACKS = [  # channel, slot, net, first column, last column
 ]
 NMOS_RISERS = [  # net, column, offset from the column centre, taken to the top edge
     ("n2", 1, -2.5, False), ("RT", 1, 0.0, False), ("NG2", 1, 2.5, True), ("NG", 2, 0.0, True),
-    ("RT", 3, 0.0, True), ("NG2", 3, 2.5, False), ("NC", 5, -1.5, True), ("PG", 5, 1.5, True),
+    ("RT", 3, 0.0, True), ("NG2", 3, 2.5, False), ("NC", 5, -1.5, True), ("PG", 5, 0.9, True),
 ]
 RISER = 0.6
+# The cascode column hugs its left tap, so NC, NG and PG stay 2 um inside the right edge.
+CASCODE_MARGIN = 0.85
 
 
 def nmos_array(canvas, x0, y0):
@@ -209,11 +213,24 @@ def nmos_array(canvas, x0, y0):
     def track_y(channel, net):
         return rows[channel - 1] + NMOS_W + 0.4 + slots[channel, net] * TRUNK_PITCH
 
-    # Draw the trunks
+    def placement(column, length):
+        """Left edge of a unit's diffusion and its gate bar's left and right overhangs."""
+        span = NMOS_FINGERS * (length + DIFF_BEYOND_GATE) + DIFF_BEYOND_GATE
+        if column == len(NMOS_PITCHES) - 1:
+            return edges[column] + CASCODE_MARGIN, (CASCODE_MARGIN - 0.15, 0.0), span
+        margin = (edges[column + 1] - edges[column] - span) / 2
+        return edges[column] + margin, margin - 0.15, span
+
+    # Draw the trunks, stopping the last column's drains at its last drain strip and sources at its last strip
+    cascode_x, _, cascode_span = placement(len(NMOS_PITCHES) - 1, 1.0)
+    last_strip = cascode_x + cascode_span - DIFF_BEYOND_GATE / 2
+    cascode_end = {"NG": last_strip - (1.0 + DIFF_BEYOND_GATE) + 0.2, "PG": last_strip - (1.0 + DIFF_BEYOND_GATE) + 0.2}
     landings = []
     for channel, slot, net, first, last in NMOS_TRACKS:
         y = track_y(channel, net)
         x1, x2 = edges[first] - TAP_W / 2, edges[last + 1] + TAP_W / 2
+        if last == len(NMOS_PITCHES) - 1:
+            x2 = cascode_end.get(net, last_strip + 0.2)
         canvas.box("met2", x1, y, x2, y + TRUNK)
         landings.append((net, x1, y, x2, y + TRUNK))
         if net == "VSS":
@@ -232,10 +249,8 @@ def nmos_array(canvas, x0, y0):
             if not name:
                 continue
             drain, gate, source, length = NMOS_UNIT[name]
-            span = NMOS_FINGERS * (length + DIFF_BEYOND_GATE) + DIFF_BEYOND_GATE
-            margin = (edges[column + 1] - edges[column] - span) / 2
-            x = edges[column] + margin
-            unit, bar = mos(canvas, "n", x, y, NMOS_W, length, NMOS_FINGERS, "bottom", margin - 0.15)
+            x, overhang, span = placement(column, length)
+            unit, bar = mos(canvas, "n", x, y, NMOS_W, length, NMOS_FINGERS, "bottom", overhang)
             if name == "d":
                 for x1, x2 in gate_pads(canvas, bar, x, x + span, False):
                     canvas.box("met1", x1 - 0.03, bar[1], x2 + 0.03, y + 0.5)
