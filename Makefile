@@ -13,7 +13,7 @@ POPULATION_MISSES ?= doc/trim_misses.csv
 empty :=
 space := $(empty) $(empty)
 
-.PHONY: sim test cells layout extract check-layout picture plots crossings pytest constants population signoff pending clean
+.PHONY: sim test cells layout lef extract check-layout picture plots crossings pytest constants population signoff pending clean
 
 # Run the macro at typical and print its four currents
 sim:
@@ -24,9 +24,17 @@ cells:
 	$(PYTHON) cells/gen_trim.py gistral_trim > cells/gistral_trim.spice
 	$(PYTHON) cells/gen_trim.py gistral_trim_replica > cells/gistral_trim_replica.spice
 
-# Draw the core
+# Draw every leaf and the whole macro
 layout:
 	$(PYTHON) layout/gistral_core.py build/layout/gistral_core.gds
+	$(PYTHON) layout/gistral.py build/layout/gistral.gds
+
+# Write the macro's LEF abstract with Magic, from its GDS
+MAGICRC ?= $(or $(PDK_ROOT),/opt/pdk)/sky130A/libs.tech/magic/sky130A.magicrc
+lef: layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/gistral_lef.tcl > build/layout/lef.log 2>&1 || { cat build/layout/lef.log; exit 1; }
+	@test -s build/layout/gistral.lef || { echo "lef: Magic wrote no build/layout/gistral.lef"; cat build/layout/lef.log; exit 1; }
+	@echo "lef: wrote build/layout/gistral.lef"
 
 # Extract the drawn core and count its resistor strips
 extract: layout
@@ -35,9 +43,10 @@ extract: layout
 check-layout: extract
 	$(PYTHON) -m pytest -v tests/test_layout.py
 
-# Draw the layout picture for the documents
+# Draw the layout pictures for the documents
 picture: layout
 	$(PYTHON) doc/layout_picture.py build/layout/gistral_core.gds doc/gistral_core_layout.png
+	$(PYTHON) doc/layout_picture.py build/layout/gistral.gds doc/gistral_layout.png
 
 # Draw the datasheet plots from the extracted core and the model, then the layout picture
 plots: extract
@@ -67,7 +76,7 @@ population:
 	PYTHONPATH=python $(PYTHON) -m gistral.population --misses $(POPULATION_MISSES)
 
 # Run sign-off on every configuration
-signoff: layout
+signoff: lef
 	@mkdir -p build
 	@status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \

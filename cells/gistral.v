@@ -1,0 +1,17 @@
+// Gistral bias macro, blackbox for placement and netlists
+
+(* blackbox *)
+module gistral (
+    inout  VDD,
+    inout  VSS,
+    output IOUT1,
+    output IOUT2,
+    output IOUT3,
+    output IOUT4,
+    input  TRIM4,
+    input  TRIM3,
+    input  TRIM2,
+    input  TRIM1,
+    input  TRIM0
+);
+endmodule

@@ -1,0 +1,165 @@
+#!/usr/bin/env python3
+"""Gistral macro layout."""
+
+import sys
+
+import klayout.db as db
+
+from draw import TAP_W, Canvas, write
+from gistral_casbias import gistral_casbias
+from gistral_core import gistral_core
+from gistral_startup import gistral_startup
+
+# Leaf origins in the core's empty corner and strip
+CASBIAS_ORIGIN = (3.0, 72.0)
+STARTUP_ORIGIN = (5.0, 26.6)
+
+# Supply straps and rails on met3
+STRAP = 1.9
+VDD_RAIL = (0.3, 1.3)
+VSS_RAIL = (1.6, 2.4)
+JUMPER = 0.5
+OUTPUT_PIN = 0.5
+OUTPUT_PIN_LENGTH = 1.0
+SPACE = 0.3
+
+
+def place(top, canvas, origin):
+    x, y = origin
+    top.cell.insert(db.DCellInstArray(canvas.cell.cell_index(), db.DTrans(db.DVector(x, y))))
+
+
+def moved(pin, origin):
+    layer, x1, y1, x2, y2 = pin
+    return layer, x1 + origin[0], y1 + origin[1], x2 + origin[0], y2 + origin[1]
+
+
+def overlaps(a, b):
+    """Whether two (x1, x2) spans come closer than the met3 spacing."""
+    return a[0] < b[1] + SPACE and b[0] < a[1] + SPACE
+
+
+def gistral(layout):
+    top = Canvas(layout, "gistral")
+    core = Canvas(layout, "gistral_core")
+    casbias = Canvas(layout, "gistral_casbias")
+    startup = Canvas(layout, "gistral_startup")
+    width, height, core_pins = gistral_core(core)
+    casbias_w, casbias_h, casbias_pins = gistral_casbias(casbias)
+    startup_w, startup_h, startup_pins = gistral_startup(startup)
+    place(top, core, (0.0, 0.0))
+    place(top, casbias, CASBIAS_ORIGIN)
+    place(top, startup, STARTUP_ORIGIN)
+    casbias_pins = {net: moved(pin, CASBIAS_ORIGIN) for net, pin in casbias_pins.items()}
+    startup_pins = {net: moved(pin, STARTUP_ORIGIN) for net, pin in startup_pins.items()}
+    track = core_pins["channel"]
+    risers = core_pins["risers"]
+    top_strap = height - STRAP
+
+    # Keep the leaves in their free areas
+    pmos_left = core_pins["pmos_bbox"][0]
+    assert CASBIAS_ORIGIN[0] + casbias_w <= risers["PC"][0] - 0.6, "casbias reaches the PC riser"
+    assert CASBIAS_ORIGIN[1] >= track["PC"] + TAP_W + 0.9, "casbias reaches the channel"
+    assert CASBIAS_ORIGIN[1] + casbias_h <= top_strap - 1.0, "casbias reaches the VDD strap"
+    assert STARTUP_ORIGIN[1] >= core_pins["trim_bbox"][3] + 0.4, "start-up reaches the trim array"
+    assert STARTUP_ORIGIN[1] + startup_h <= track["RT"] - 0.8, "start-up reaches the channel"
+    assert STARTUP_ORIGIN[0] + startup_w <= core_pins["nmos_bbox"][0] - 1.0, "start-up reaches the NMOS array"
+    assert pmos_left > risers["NG"][1], "risers must lie left of the PMOS rows"
+
+    # Drop casbias's NG and NC, and lift the start-up's NG, PG and PC, on met3 to their channel tracks
+    drops = []
+    for net, pin in [(net, casbias_pins[net]) for net in ("NG", "NC")] + \
+                    [(net, startup_pins[net]) for net in ("NG", "PG", "PC")]:
+        _, x1, y1, x2, y2 = pin
+        below = y1 > track[net]
+        pad = (x1, y1, x2, y1 + 0.5) if below else (x1, y2 - 0.5, x2, y2)
+        top.via2(*pad)
+        top.via2(x1, track[net], x2, track[net] + 0.4)
+        span = (track[net], pad[3]) if below else (pad[1], track[net] + 0.4)
+        top.box("met3", x1, span[0], x2, span[1])
+        drops.append((net, x1, x2, span))
+
+    # Join NG2 to NG at the tracks' left ends
+    join_x1 = core_pins["NG2"][1]
+    top.via2(join_x1, track["NG2"], join_x1 + 0.5, track["NG2"] + 0.4)
+    top.via2(join_x1, track["NG"], join_x1 + 0.5, track["NG"] + 0.4)
+    top.box("met3", join_x1, track["NG2"], join_x1 + 0.5, track["NG"] + 0.4)
+    drops.append(("NG", join_x1, join_x1 + 0.5, (track["NG2"], track["NG"] + 0.4)))
+
+    # Stretch a bias track wherever a drop lands beyond its ends
+    for net, x1, x2, _ in drops:
+        _, left, y1, _, _ = core_pins[net]
+        ends = {"PC": risers["PC"][1]}
+        if x1 < left:
+            top.box("met2", x1, track[net], left + 0.5, track[net] + 0.4)
+        if net in ends and x2 > ends[net]:
+            top.box("met2", ends[net] - 0.5, track[net], x2, track[net] + 0.4)
+    for index, (net, x1, x2, (y1, y2)) in enumerate(drops):
+        for other, a1, a2, (b1, b2) in drops[index + 1:]:
+            if net != other and overlaps((x1, x2), (a1, a2)) and overlaps((y1, y2), (b1, b2)):
+                sys.exit(f"layout: met3 drops of {net} and {other} collide at x {x1:.2f}")
+
+    # Take casbias's PG and PC on met2 to the core's risers, lifting the PG riser to meet it
+    for net in ("PG", "PC"):
+        _, x1, y1, x2, y2 = casbias_pins[net]
+        riser_x1, riser_x2 = risers[net]
+        top.box("met2", x1, y1, riser_x2, y2)
+        top.via2(riser_x1, y1, riser_x2, y2)
+        if net == "PG":
+            top.box("met3", riser_x1, track["PG"], riser_x2, y2)
+
+    # Draw the supply straps along the top and bottom edges, and the rails down the left edge
+    top.box("met3", 0.0, top_strap, width, height)
+    top.box("met3", 0.0, 0.0, width, STRAP)
+    vdd_low = startup_pins["VDD"][2] - 0.2
+    vss_high = casbias_pins["VSS"][4] + 0.2
+    top.box("met3", VDD_RAIL[0], vdd_low, VDD_RAIL[1], top_strap)
+    top.box("met3", VSS_RAIL[0], 0.0, VSS_RAIL[1], vss_high)
+
+    # Feed casbias from the rails on met2
+    for net, (rail_x1, rail_x2) in (("VDD", VDD_RAIL), ("VSS", VSS_RAIL)):
+        _, x1, y1, x2, y2 = casbias_pins[net]
+        top.box("met2", rail_x1, y1, x2, y2)
+        top.via2(rail_x1, y1, rail_x2, y2)
+
+    # Feed the start-up's VDD on met1 under the RT riser, and tie its VSS down to the trim array's ring
+    _, x1, y1, x2, y2 = startup_pins["VDD"]
+    rt_x2 = core_pins["RT"][1] + 0.4
+    stub = rt_x2 + 0.45
+    top.box("met2", stub, y1, x2, y2)
+    top.via1(stub, y1, stub + 0.5, y2)
+    top.box("met1", VDD_RAIL[0], y1, stub + 0.5, y2)
+    top.via1(VDD_RAIL[0], y1, VDD_RAIL[1], y2)
+    top.via2(VDD_RAIL[0], y1, VDD_RAIL[1], y2)
+    layer, x1, y1, x2, y2 = startup_pins["VSS"]
+    ring_top = core_pins["trim_bbox"][3] - 0.2
+    top.box("met1", x1, ring_top - TAP_W, x2, y1 + 0.3)
+    if layer == "met2":
+        top.via1(x1, y1, x2, y1 + 0.5)
+
+    # Label the macro's pins on the outline
+    pins = {"VDD": ("met3", 0.0, top_strap, width, height), "VSS": ("met3", 0.0, 0.0, width, STRAP)}
+    for net in ("IOUT1", "IOUT2", "IOUT3", "IOUT4"):
+        _, x1, y1, x2, y2 = core_pins[net]
+        middle = (y1 + y2) / 2
+        pins[net] = ("met2", width - OUTPUT_PIN_LENGTH, middle - OUTPUT_PIN / 2, width, middle + OUTPUT_PIN / 2)
+    for net in ("TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0"):
+        pins[net] = core_pins[net]
+    for net, (layer, x1, y1, x2, y2) in pins.items():
+        top.box(layer, x1, y1, x2, y2)
+        top.label(layer, net, (x1 + x2) / 2, (y1 + y2) / 2, x1, y1, x2, y2)
+    top.box("boundary", 0.0, 0.0, width, height)
+    return width, height, pins
+
+
+def main():
+    path = sys.argv[1] if len(sys.argv) > 1 else "build/layout/gistral.gds"
+    layout = db.Layout()
+    layout.dbu = 0.001
+    width, height, _ = gistral(layout)
+    print(f"layout: gistral is {width:.2f} by {height:.2f} um, {width * height:.0f} um2")
+    write(layout, path)
+
+
+if __name__ == "__main__":
+    main()
