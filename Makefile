@@ -27,6 +27,8 @@ cells:
 # Draw every leaf and the whole macro
 layout:
 	$(PYTHON) layout/gistral_core.py build/layout/gistral_core.gds
+	$(PYTHON) layout/gistral_casbias.py build/layout/gistral_casbias.gds
+	$(PYTHON) layout/gistral_startup.py build/layout/gistral_startup.gds
 	$(PYTHON) layout/gistral.py build/layout/gistral.gds
 
 # Write the macro's LEF abstract with Magic, from its GDS

@@ -21,4 +21,13 @@ xpnc NC PG VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=0.75 ad=34.8 as=34.8 pd=240.5
 xnnc NC NC nx VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xnnb nx NC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
+* dummy fingers at the ends of xpnc and xppc and beside xnpc
+* Every terminal sits on its rail, so LVS drops them as shorted devices.
+xdpnc1 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.75 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xdpnc2 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.75 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xdppc1 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xdppc2 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xdnpc1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdnpc2 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
 .ends gistral_casbias
