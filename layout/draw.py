@@ -230,8 +230,8 @@ def gate_pads(canvas, bar, span_left, span_right, via):
     bar_x1, bar_y1, bar_x2, bar_y2 = bar
     pads = []
     for x1, x2 in ((bar_x1, span_left - 0.2), (span_right + 0.2, bar_x2)):
-        # Skip an overhang too short for a pad
-        if x2 - x1 < 0.26:
+        # Skip a side with no overhang
+        if x2 <= x1:
             continue
         canvas.li_to_met1(x1, bar_y1, x2, bar_y2)
         pads.append((x1, x2))
