@@ -64,7 +64,7 @@ With a 1 µs ramp every output peaked at 25 to 35 times its final current and st
 
 ## Extracted core slows the testbenches
 
-The extracted core holds 441 devices (every finger, the dummies and 86 strips) and 481 capacitors, against 40 devices in the schematic, and the first `signoff run signoff/gistral.toml` with it had not finished after 20 minutes. The transient testbenches had set a 20 ns or 50 ns print step, which also caps ngspice's internal step, so a 200 µs settling run took 10,000 steps. The function and trim testbenches now step at 200 ns (the 30 µs averages agree to all printed digits in ngspice runs of the function deck that signoff wrote for tt on the extracted core, run with either step), and the startup testbench steps at a two-thousandth of the ramp for slow ramps. The whole `signoff run signoff/gistral.toml` on the extracted core then took 11 min 53 s on 8 cores (2026-12-25, PG pull-down still at L 8.5 µm).
+The extracted core held 402 devices (168 pfet and 148 nfet fingers, dummies included, and 86 strips) and 481 capacitors, against 40 devices in the schematic, and the first `signoff run signoff/gistral.toml` with it had not finished after 20 minutes. The transient testbenches had set a 20 ns or 50 ns print step, which also caps ngspice's internal step, so a 200 µs settling run took 10,000 steps. The function and trim testbenches now step at 200 ns (the 30 µs averages agree to all printed digits in ngspice runs of the function deck that signoff wrote for tt on the extracted core, run with either step), and the startup testbench steps at a two-thousandth of the ramp for slow ramps. The whole `signoff run signoff/gistral.toml` on the extracted core then took 11 min 53 s on 8 cores (2026-12-25, PG pull-down still at L 8.5 µm).
 
 ## Layout: PG and PC capacitance
 
@@ -100,3 +100,19 @@ The first choice of planted circuit fault for the model row was TRIM0 and TRIM1 
 ## Model testbench pitfalls
 
 The gm/ID run first kept the two gate voltages as vectors, which ngspice drops when the next `op` makes a new plot, and the run stopped on an invalid expression. The two voltages are kept as control variables, as the function testbench does. The first run of the testbench with the patch of fault_circuit_model applied stopped with a TypeError, because a local figure named `predicted_na` hid the routine's function of that name, which the prediction table calls next. The figure is now `model_na`. The model's temperature and supply terms are fitted at 27 C and 1.8 V and checked at the corner's own conditions, so the trimmed part's error reads 0.02% at tt and 0.71% and 0.79% at ss_cold and ff_hot (sign-off run of 2026-12-25, extracted core), where K_eff's own small change with temperature is not in the model.
+
+## Stale device count
+
+Earlier versions of this file and the README gave 441 devices for the extracted core. The netlist that `signoff extract signoff/gistral_core.toml gistral_core` writes held 402 (168 pfet, 148 nfet, 86 res_high_po), counted by model name. With the five antenna diodes of the trim pins it now holds 407.
+
+## Bias nets on the core's edges
+
+A pytest test over the GDS traces every net from its labels and lists the shapes of NG, NG2, PG, PC, NC and RT within 2 µm of the boundary. On the core as first drawn for the macro it listed 15 (run on the core's GDS of 2026-12-25). The cascodes' column in the NMOS array was centred between its tap and the ring, so NC's gate bar and pad and the ends of the NG and PG drain tracks sat 0.6 µm inside the right edge, and PG's trunk, the topmost of the PMOS rows, sat 1.6 µm under the top edge. The cascodes now sit 0.85 µm from their left tap with no pad on the right, their drain tracks end at the last drain, and a last VDD shield runs above PG. The core grew by 0.7 µm in height, and the test passes on the core and on the macro.
+
+## Dummy gates left floating by a helper change
+
+The first LVS of the whole macro reported 19 nfets and 40 pfets in the layout against 17 and 36 in the schematic, with the gates of the casbias dummies as nets of their own (`signoff run signoff/gistral_macro.toml --only drc,lvs,lef`). The shared gate-pad helper had been changed to skip an overhang under 0.26 µm, so that the cascode column could draw no right pad, and the casbias dummies, whose short overhangs tie their gates to the rail, lost that tie. The helper now skips only a side with no overhang at all, and the macro's LVS matches.
+
+## Shield tracks against supply ripple
+
+The VDD shields between the output trunks cut the crosstalk from one output's step at 1 µs after the edge from 1.76% to 0.13% (tt, `benches/crosstalk.sp` on the core before and after the shields, extracted, in a scratch clone). They also add 36 to 38 fF of wire from each output to VDD, which is the path of the supply ripple at high frequency, so the ripple at 100 kHz rose from 0.85% to 0.92% and at 1 MHz from 4.3% to 4.6% (tt, `benches/ripple.sp`, same runs). Both ripple figures are stretch goals that the shields did not cause to miss: before them the outputs already moved 0.83% and 4.3%. The shields were kept, because the crosstalk goal is met with them and missed without.
