@@ -75,7 +75,8 @@ def gistral(layout):
         pad = (x1, y1, x2, y1 + 0.5) if below else (x1, y2 - 0.5, x2, y2)
         top.via2(*pad)
         top.via2(x1, track[net], x2, track[net] + 0.4)
-        span = (track[net], pad[3]) if below else (pad[1], track[net] + 0.4)
+        # Run a rising drop 0.4 um into the leaf, so it meets any riser of the same net that ends under the pin
+        span = (track[net], pad[3]) if below else (pad[1] - 0.4, track[net] + 0.4)
         top.box("met3", x1, span[0], x2, span[1])
         drops.append((net, x1, x2, span))
 
