@@ -38,9 +38,9 @@ lef: layout
 	@test -s build/layout/gistral.lef || { echo "lef: Magic wrote no build/layout/gistral.lef"; cat build/layout/lef.log; exit 1; }
 	@echo "lef: wrote build/layout/gistral.lef"
 
-# Extract the drawn core and count its resistor strips
+# Extract the drawn leaves, for the strip counts and the plots
 extract: layout
-	$(SIGNOFF) extract signoff/gistral_core.toml gistral_core
+	$(SIGNOFF) extract signoff/gistral_core.toml gistral_core gistral_casbias gistral_startup
 
 check-layout: extract
 	$(PYTHON) -m pytest -v tests/test_layout.py
@@ -52,7 +52,7 @@ picture: layout
 
 # Draw the datasheet plots from the extracted core and the model, then the layout picture
 plots: extract
-	@set -e; for plot in temperature supply trim_codes compliance startup noise population; do \
+	@set -e; for plot in temperature supply trim_codes compliance startup noise population ripple; do \
 	  $(PYTHON) doc/plots/$$plot.py; \
 	done
 	$(MAKE) --no-print-directory picture

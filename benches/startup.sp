@@ -1,142 +1,10 @@
 * Gistral start-up: supply ramp at the default trim code
 
-.include ../cells/gistral.spice
-.include next_stage.spice
-
-* set defaults for runs by hand
-.param ramp = 1e-6
-.param extra_time = 0
-
-* compute the 1.6 V instant from the ramp, never measure it, since the slow corner only just reaches 1.6 V
-.csparam t16 = {ramp*1.6/vdd}
-.csparam tstop = {ramp*1.6/vdd+250e-6+extra_time}
-
-* step at 50 ns, or a two-thousandth of a slow ramp, since the step count sets the run time
-.csparam tstep = {max(50e-9,ramp/2000)}
-
-* integrate with Gear, since trapezoidal ringing alternates the sense currents sample by sample
-.option method=gear
-
-* ramp the supply
-vdd vdd 0 pwl(0 0 {ramp} {vdd})
-vss vss 0 0
-
-* drive the trim pins at code 16 through 1 kOhm
-vt4 t4s 0 pwl(0 0 {ramp} {vdd})
-vt3 t3s 0 0
-vt2 t2s 0 0
-vt1 t1s 0 0
-vt0 t0s 0 0
-rt4 t4s trim4 1k
-rt3 t3s trim3 1k
-rt2 t2s trim2 1k
-rt1 t1s trim1 1k
-rt0 t0s trim0 1k
-
-xdut vdd vss iout1 iout2 iout3 iout4 trim4 trim3 trim2 trim1 trim0 gistral
-
-* load each output with its next stage, sensed by a 0 V source
-vs1 iout1 l1 0
-vs2 iout2 l2 0
-vs3 iout3 l3 0
-vs4 iout4 l4 0
-xl1 l1 vss next_stage
-xl2 l2 vss next_stage
-xl3 l3 vss next_stage
-xl4 l4 vss next_stage
-
+* probe enable in the macro's schematic top level
 .control
-set num_threads=1
-
-* save only what the figures use
-save i(vs1) i(vs2) i(vs3) i(vs4) xdut.pg xdut.pc
-save @m.xdut.xstartup.xpgpull.msky130_fd_pr__nfet_01v8[id]
-save @m.xdut.xstartup.xpcpull.msky130_fd_pr__nfet_01v8[id]
-save @m.xdut.xstartup.xnginj.msky130_fd_pr__nfet_01v8[id]
-
-* run to 250 us past the 1.6 V instant
-let stop = tstop
-let step = tstep
-tran $&step $&stop
-
-* average the last 20 us and the 20 us before
-let imean = (i(vs1) + i(vs2) + i(vs3) + i(vs4))/4
-let tlast = stop - 20e-6
-let tprev = stop - 40e-6
-meas tran final avg imean from=$&tlast to=$&stop
-meas tran before avg imean from=$&tprev to=$&tlast
-meas tran pgfinal avg v(xdut.pg) from=$&tlast to=$&stop
-meas tran pcfinal avg v(xdut.pc) from=$&tlast to=$&stop
-
-* find the last sample outside each band, then interpolate its crossing
-let index = vector(length(time))
-let last = length(time) - 1
-let band = abs(imean - final) - 0.05*final
-let k = vecmax(index*(band gt 0))
-let t95 = time[last]
-if k < last
-  let t95 = time[k] + (time[k+1] - time[k])*band[k]/(band[k] - band[k+1])
-end
-let band = abs(v(xdut.pg) - pgfinal) - 0.05
-let tpg = time[vecmax(index*(band gt 0))]
-let band = abs(v(xdut.pc) - pcfinal) - 0.05
-let tpc = time[vecmax(index*(band gt 0))]
-
-* take the largest single output at each sample
-let imax = i(vs1)
-let imax = imax + (i(vs2) - imax)*(i(vs2) gt imax)
-let imax = imax + (i(vs3) - imax)*(i(vs3) gt imax)
-let imax = imax + (i(vs4) - imax)*(i(vs4) gt imax)
-
-* integrate the time that the mean output spends above twice its final current
-let above = imean gt 2*final
-meas tran above_time integ above from=0 to=$&stop
-
-* refuse a stuck, drifting or still-driven state
-* Every test must pass explicitly, so a missing vector or a failed line leaves the state refused.
-let final_na = final*1e9
-let drift_pct = 100*(final - before)/final
-let pgpull = @m.xdut.xstartup.xpgpull.msky130_fd_pr__nfet_01v8[id]
-let pcpull = @m.xdut.xstartup.xpcpull.msky130_fd_pr__nfet_01v8[id]
-let nginj = @m.xdut.xstartup.xnginj.msky130_fd_pr__nfet_01v8[id]
-let pulldown_na = 1e9*pgpull[last]
-let pc_pulldown_na = 1e9*pcpull[last]
-let injection_na = 1e9*nginj[last]
-let good = 0
-let good = (time[last] ge 0.999*stop) and (k lt last) and (final_na ge 175) and (abs(drift_pct) le 0.5) and (abs(pulldown_na) lt 0.5) and (abs(pc_pulldown_na) lt 0.5) and (abs(injection_na) lt 0.5)
-
-if good
-  let t95_us = 1e6*(t95 - t16)
-  let pg_settle_us = 1e6*(tpg - t16)
-  let pc_settle_us = 1e6*(tpc - t16)
-  if t95_us < 0
-    let t95_us = 0
-  end
-  if pg_settle_us < 0
-    let pg_settle_us = 0
-  end
-  if pc_settle_us < 0
-    let pc_settle_us = 0
-  end
-  let peak_na = 1e9*vecmax(imax)
-  let peak_ratio = vecmax(imax)/final
-  let over2x_us = 1e6*above_time
-  print t95_us
-  print peak_na
-  print peak_ratio
-  print over2x_us
-  print pg_settle_us
-  print pc_settle_us
-  print final_na
-  print drift_pct
-  print pulldown_na
-  print pc_pulldown_na
-  print injection_na
-else
-  echo "startup: refused, no figures printed"
-  echo "startup: final level $&final_na nA, drift $&drift_pct %, crossing sample $&k of $&last"
-  echo "startup: end currents $&pulldown_na nA on PG, $&pc_pulldown_na nA on PC, $&injection_na nA into NG"
-end
+set enable_probe = xdut.xstartup.enable
 .endc
+
+.include startup_body.spice
 
 .end

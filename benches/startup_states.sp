@@ -54,14 +54,13 @@ xlh4 lh4 vss next_stage
 .control
 set num_threads=1
 
+* probe enable in each macro's schematic top level
+set low_enable = xlow.xstartup.enable
+set high_enable = xhigh.xstartup.enable
+
 * save only what the figures use
 save i(vsl1) i(vsl2) i(vsl3) i(vsl4) i(vsh1) i(vsh2) i(vsh3) i(vsh4)
-save @m.xlow.xstartup.xpgpull.msky130_fd_pr__nfet_01v8[id]
-save @m.xlow.xstartup.xpcpull.msky130_fd_pr__nfet_01v8[id]
-save @m.xlow.xstartup.xnginj.msky130_fd_pr__nfet_01v8[id]
-save @m.xhigh.xstartup.xpgpull.msky130_fd_pr__nfet_01v8[id]
-save @m.xhigh.xstartup.xpcpull.msky130_fd_pr__nfet_01v8[id]
-save @m.xhigh.xstartup.xnginj.msky130_fd_pr__nfet_01v8[id]
+save $low_enable $high_enable
 
 * run from the operating point, which holds the .ic nodes, so t = 0 is the release of the forced state
 let stop = tstop
@@ -73,6 +72,11 @@ let last = length(time) - 1
 let tlast = stop - 20e-6
 let tprev = stop - 40e-6
 
+* Judge the end state on enable, since the start-up's own devices lose their names in an extracted netlist.
+* Below 200 mV every pull carries under 0.5 nA: the strongest, W/L 0.7/8 with its drain at 1.98 V, reaches
+* 0.5 nA at 231 mV at worst (sf, 125 C) over tt, ss, ff, sf and fs from -40 to 125 C.
+let enable_limit_mv = 200
+
 * judge the macro released from 0 V
 let imean = (i(vsl1) + i(vsl2) + i(vsl3) + i(vsl4))/4
 meas tran low_final avg imean from=$&tlast to=$&stop
@@ -83,29 +87,27 @@ let t95 = time[last]
 if k < last
   let t95 = time[k] + (time[k+1] - time[k])*band[k]/(band[k] - band[k+1])
 end
-let pgpull = @m.xlow.xstartup.xpgpull.msky130_fd_pr__nfet_01v8[id]
-let pcpull = @m.xlow.xstartup.xpcpull.msky130_fd_pr__nfet_01v8[id]
-let nginj = @m.xlow.xstartup.xnginj.msky130_fd_pr__nfet_01v8[id]
+let enable = v($low_enable)
 let final_na = low_final*1e9
 let drift_pct = 100*(low_final - low_before)/low_final
-let pulldown_na = 1e9*pgpull[last]
-let pc_pulldown_na = 1e9*pcpull[last]
-let injection_na = 1e9*nginj[last]
+let enable_mv = 1000*enable[last]
 let good = 0
-let good = (time[last] ge 0.999*stop) and (k lt last) and (final_na ge 175) and (abs(drift_pct) le 0.5) and (abs(pulldown_na) lt 0.5) and (abs(pc_pulldown_na) lt 0.5) and (abs(injection_na) lt 0.5)
+let good = (time[last] ge 0.999*stop) and (k lt last) and (final_na ge 175) and (abs(drift_pct) le 0.5) and (enable_mv lt enable_limit_mv)
 if good
   let t95_low_us = 1e6*t95
   let final_low_na = final_na
+  let enable_low_mv = enable_mv
   print t95_low_us
   print final_low_na
+  print enable_low_mv
 else
   echo "startup_states: state at 0 V refused, no figures printed"
   echo "startup_states: final level $&final_na nA, drift $&drift_pct %, crossing sample $&k of $&last"
-  echo "startup_states: end currents $&pulldown_na nA on PG, $&pc_pulldown_na nA on PC, $&injection_na nA into NG"
+  echo "startup_states: enable at $&enable_mv mV at the end, against under $&enable_limit_mv mV"
 end
 
 * judge the macro released from VDD, with no vector of the first state left to stand in
-unlet imean band k t95 pgpull pcpull nginj final_na drift_pct pulldown_na pc_pulldown_na injection_na good
+unlet imean band k t95 enable final_na drift_pct enable_mv good
 let imean = (i(vsh1) + i(vsh2) + i(vsh3) + i(vsh4))/4
 meas tran high_final avg imean from=$&tlast to=$&stop
 meas tran high_before avg imean from=$&tprev to=$&tlast
@@ -115,25 +117,23 @@ let t95 = time[last]
 if k < last
   let t95 = time[k] + (time[k+1] - time[k])*band[k]/(band[k] - band[k+1])
 end
-let pgpull = @m.xhigh.xstartup.xpgpull.msky130_fd_pr__nfet_01v8[id]
-let pcpull = @m.xhigh.xstartup.xpcpull.msky130_fd_pr__nfet_01v8[id]
-let nginj = @m.xhigh.xstartup.xnginj.msky130_fd_pr__nfet_01v8[id]
+let enable = v($high_enable)
 let final_na = high_final*1e9
 let drift_pct = 100*(high_final - high_before)/high_final
-let pulldown_na = 1e9*pgpull[last]
-let pc_pulldown_na = 1e9*pcpull[last]
-let injection_na = 1e9*nginj[last]
+let enable_mv = 1000*enable[last]
 let good = 0
-let good = (time[last] ge 0.999*stop) and (k lt last) and (final_na ge 175) and (abs(drift_pct) le 0.5) and (abs(pulldown_na) lt 0.5) and (abs(pc_pulldown_na) lt 0.5) and (abs(injection_na) lt 0.5)
+let good = (time[last] ge 0.999*stop) and (k lt last) and (final_na ge 175) and (abs(drift_pct) le 0.5) and (enable_mv lt enable_limit_mv)
 if good
   let t95_high_us = 1e6*t95
   let final_high_na = final_na
+  let enable_high_mv = enable_mv
   print t95_high_us
   print final_high_na
+  print enable_high_mv
 else
   echo "startup_states: state at VDD refused, no figures printed"
   echo "startup_states: final level $&final_na nA, drift $&drift_pct %, crossing sample $&k of $&last"
-  echo "startup_states: end currents $&pulldown_na nA on PG, $&pc_pulldown_na nA on PC, $&injection_na nA into NG"
+  echo "startup_states: enable at $&enable_mv mV at the end, against under $&enable_limit_mv mV"
 end
 .endc
 

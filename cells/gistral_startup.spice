@@ -25,6 +25,10 @@ xns10 enable sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 p
 xns11 enable sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xns12 enable sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
+* dummies at both ends of the sense row, every terminal on VSS
+xnsdl VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnsdr VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
 * enable pull-up, eighteen long PMOS in series with gates on VSS
 * 40 nA at tt, so enable falls once the replica carries about a quarter of its final current. The stack
 * grows with VDD and cold while the core falls with cold and high R, so the release is earliest at ss, 70 C,

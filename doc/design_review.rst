@@ -152,3 +152,109 @@ Second review
      - The model multiplies by sqrt(2) for a pair (``gistral.model.pair_sigma``).
      - Model testbench at tt beside the matching testbench, and a pytest known answer.
      - At tt gm/ID is 24.75, one leg's σ 0.76% and the pair's 3σ 3.24%, against 2.95% from the matching testbench's 50 samples on the extracted core.
+
+Third review
+------------
+
+The third review measured the landed macro (core extracted, casbias and start-up as schematics) at tt, ss_cold and ff_hot with scratch testbenches that are not part of the project. Results below are from ``signoff run signoff/gistral_macro.toml``, ``signoff run signoff/gistral_core.toml`` and ``signoff run signoff/gistral.toml`` of 2026-12-25 with all three leaves drawn and extracted, unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 20 20 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run or test
+     - Result now
+   * - T1
+     - NG left the core on a metal 3 strap along the right boundary, over the pins of NC, PC, IOUT1 and IOUT2, so anything abutted or routed there coupled into MN1's gate.
+     - medium
+     - NG, PG and PC leave the left end of the PMOS rows on metal 3 risers into the channel, whose tracks end inside the macro. The NMOS cascodes hug their left tap and a VDD shield tops the PMOS trunks, so no bias net comes within 2 µm of the boundary. Only the macro's ports are pins.
+     - ``tests/test_macro_layout.py`` traces every net of ``build/layout/gistral.gds`` from its labels and fails on a shape of NG, NG2, PG, PC, NC or RT within 2 µm of the boundary, or on a missing GDS; the macro's DRC and LEF check.
+     - No such shape (the test found 15 on the core as first drawn for the macro, ``doc/notes.md``). DRC 0 errors in both decks, LEF check passed.
+   * - T2
+     - One output stepped from 0.6 to 1.4 V moved the others by 6.2% at 0.1 µs and 1.8% at 1 µs after the edge, through 10.5 fF between neighbouring outputs, outputs beside NG and PG, and the aggressor's cascode coupling onto PC.
+     - medium
+     - VDD shield tracks between every pair of outputs and between the outputs and the bias trunks, tied to the ring and to every tap column.
+     - Stretch row output_crosstalk (``benches/crosstalk.sp``, aggressors IOUT1 then IOUT3, victims held at 0.6 V, 10 ns step).
+     - @CROSSTALK@
+   * - T3
+     - A 10 mV supply ripple moved the outputs by 0.011% at 1 kHz, 0.83% at 100 kHz and 4.3% at 1 MHz.
+     - low
+     - The in-band rejection is held by a row, and the rest is printed and stated in the datasheet.
+     - Own row supply_ripple_1k and stretch rows supply_ripple_100k and supply_ripple_1meg (``benches/ripple.sp``).
+     - @RIPPLE@
+   * - T4
+     - VSS was one small metal 2 patch, VDD a metal 1 ring, PG stopped short of the right edge, and there was no LEF.
+     - medium
+     - VDD and VSS are metal 3 straps 1.9 µm wide along the top and bottom edges, each reaching the left and right edges. Every pin is on the boundary, on metal 2 or 3, at least 0.5 µm wide. ``make lef`` writes the LEF with Magic from the GDS.
+     - LEF check of the macro configuration; ``tests/test_macro_layout.py`` (pins on the outline, widths, straps to opposite sides).
+     - LEF check passed (size, pins on their own nets' metal, all metal under a pin or an obstruction); the pin tests pass.
+   * - T5
+     - A quarter of the core's box was empty, in an L above the trim array and left of the PMOS rows.
+     - low
+     - Casbias sits in the corner left of the PMOS rows and the start-up in the strip above the trim array, both inside the core's outline.
+     - Goal ``gistral.area_um2`` of the macro configuration.
+     - @AREA@
+   * - T6
+     - Each trim pin drove 6 µm² of switch gate through metal alone, and the sign-off runs no antenna rules.
+     - low
+     - An n-diode (``sky130_fd_pr__diode_pw2nd_05v5``, 0.8 by 0.8 µm) from each trim pin to VSS beside its switch, in the netlist and the layout.
+     - LVS of the core and of the macro.
+     - Both match with the five diodes. The sign-off still runs no antenna rules, which its DRC notes.
+   * - T7
+     - Undriven trim pins and a code change while running were not described.
+     - low
+     - The datasheet states both: undriven pins settle at code 0 (203.5 nA at tt), and a change from 15 to 16 while running dips one output by up to 4.0% for about 20 ns and settles within 0.5% in 2.7 to 4.6 µs.
+     - The third review's own runs of each case, which the datasheet cites.
+     - Stated in the datasheet's Pins section. These figures were not rerun on the drawn macro.
+   * - T8
+     - The documents gave 441 extracted devices where the core held 402.
+     - low
+     - The count is corrected. With the five antenna diodes the extracted core now holds 407 devices (168 pfet, 148 nfet, 86 res_high_po, 5 diodes).
+     - Counting the netlist of ``signoff extract signoff/gistral_core.toml gistral_core`` by model name.
+     - 407, as the README and ``doc/notes.md`` now say.
+   * - T9
+     - Decoupling PG and PC cannot remove the ripple at high frequency, which comes through each output's own capacitance to VDD.
+     - high
+     - No decoupling is drawn. The row at 1 kHz gates, and the 100 kHz and 1 MHz rows are stretch rows with V(VDD) − V(PG) and V(VDD) − V(PC) printed beside them.
+     - Rows supply_ripple_1k, supply_ripple_100k and supply_ripple_1meg.
+     - @RIPPLE9@
+   * - T10
+     - A crosstalk row read at the edge would measure the edge, and the benches stepped at 200 ns.
+     - medium
+     - The crosstalk bench steps at 10 ns at most and reads the move from 1 µs after the edge, with the settling time to 0.1% and the coupled charge printed apart.
+     - Stretch row output_crosstalk.
+     - @CROSSTALK10@
+   * - T11
+     - Extended rows with ``at = {temp = ...}`` keep each corner's resistors and never run the worst start-up cases.
+     - high
+     - Open: the extended configuration comes with the sinks and the extended range.
+     - None yet; listed in ``signoff/pending``.
+     - Open.
+   * - T12
+     - Once the start-up is drawn, a fault that patches only its netlist no longer reaches the simulation.
+     - high
+     - fault_circuit patches ``layout/gistral_startup.py`` and ``cells/gistral_startup.spice`` together and rebuilds with ``make layout``.
+     - Faults check of ``signoff/gistral.toml``, caught by startup_from_low.
+     - @FAULT12@
+   * - T13
+     - The macro's LVS would fail on the estimated wire capacitors in ``cells/gistral.spice``.
+     - high
+     - ``cells/gistral.spice`` joins the leaves with instances only. The rows that the top-level wiring can move (start-up, ripple, crosstalk) also run on the whole extracted macro.
+     - LVS of the macro configuration; ``fault_macro_layout`` (PC left unconnected between casbias and the core in ``layout/gistral.py``) caught by it.
+     - @FAULT13@
+   * - T14
+     - The plan's CI time was low for the added configurations and rows.
+     - medium
+     - The macro configuration runs only the rows that its wiring can move, and the rest stay on the leaf configuration.
+     - ``.ci/run`` on a clean clone with an empty HOME.
+     - @CI@
+   * - T15
+     - The sink does not fit in the area that this step leaves.
+     - medium
+     - Open: the sinks come with the next step, which records the macro's new area.
+     - None yet; listed in ``signoff/pending``.
+     - Open.

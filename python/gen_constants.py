@@ -20,8 +20,14 @@ def run(corner):
     print(f"gen_constants: {' '.join(command)}", file=sys.stderr)
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     log = ROOT / "build" / "signoff" / f"constants_{corner}" / "spec" / "model" / corner / "command.log"
-    if done.returncode or not log.exists():
+    if not log.exists():
         raise SystemExit(f"gen_constants: the model bench at {corner} gave no figures\n{done.stdout}{done.stderr}")
+    # A stale constants file misses the row trim_constants, which is why it is being refitted
+    if done.returncode:
+        missed = [line for line in done.stdout.splitlines() if line.startswith("row ") and "missed" in line]
+        if not missed or any("trim_constants" not in line for line in missed):
+            raise SystemExit(f"gen_constants: the model bench at {corner} failed\n{done.stdout}{done.stderr}")
+        print(f"gen_constants: {corner} before the refit: {missed[0]}", file=sys.stderr)
     figures = dict(re.findall(r"(?m)^(\w+) = (\S+)$", log.read_text()))
     missing = [field for field in FIELDS if field not in figures]
     if missing:

@@ -28,7 +28,7 @@ SCRATCH = ROOT / "build" / "plots"
 DOC = ROOT / "doc"
 PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
-UNDRAWN = ("gistral_casbias", "gistral_startup")
+LEAVES = [ROOT / "build" / "extracted" / f"{cell}.spice" for cell in ("gistral_casbias", "gistral_startup")]
 MEAN = "(i(vs1) + i(vs2) + i(vs3) + i(vs4))/4"
 
 
@@ -78,7 +78,7 @@ def header_text(corner):
 
 
 class Run:
-    """One plot's scratch folder with the model header and the macro over the extracted core."""
+    """One plot's scratch folder with the model header and the macro over the extracted leaves."""
 
     def __init__(self, name, corner=TYPICAL):
         self.name = name
@@ -87,16 +87,17 @@ class Run:
         if self.folder.exists():
             shutil.rmtree(self.folder)
         self.folder.mkdir(parents=True)
-        if not EXTRACTED.is_file():
-            raise Refused(f"missing {EXTRACTED.relative_to(ROOT)}, run make extract")
+        for path in [EXTRACTED, *LEAVES]:
+            if not path.is_file():
+                raise Refused(f"missing {path.relative_to(ROOT)}, run make extract")
         self.header = self.folder / "header.spice"
         self.header.write_text(header_text(corner))
         self.cells = macro_cells(self.folder, self.blocks())
 
     def blocks(self):
-        """The extracted core beside the casbias and start-up schematics, which are not drawn."""
+        """The extracted core, casbias and start-up."""
         parts = [f"* The cells of the {self.name} plot", EXTRACTED.read_text()]
-        parts += [(ROOT / "cells" / f"{cell}.spice").read_text() for cell in UNDRAWN]
+        parts += [path.read_text() for path in LEAVES]
         path = self.folder / "cells.spice"
         path.write_text("\n".join(parts) + "\n")
         return path
@@ -182,6 +183,6 @@ def save(figure, name, script, source):
 
 def extracted_source(corner, extra=""):
     """Caption phrase naming the run."""
-    return (f"ngspice runs of the extracted core ({EXTRACTED.relative_to(ROOT)}) at {corner.describe()}"
+    return (f"ngspice runs of the extracted leaves ({EXTRACTED.parent.relative_to(ROOT)}) at {corner.describe()}"
             f"{extra}, scratch in build/plots")
 

@@ -38,7 +38,7 @@ def main():
         tables = dict(zip(CORNERS, pool.map(sweep, CORNERS)))
 
     # Draw IOUT1 against its own voltage, from 0 nA so the scale shows how flat it is
-    title = f"Extracted core, IOUT1 against its voltage, tt and ss_cold, code {DEFAULT_CODE}"
+    title = f"Extracted leaves, IOUT1 against its voltage, tt and ss_cold, code {DEFAULT_CODE}"
     figure, axis = common.axes(title, "IOUT1 voltage (V)", "IOUT1 current (nA)")
     for colour, (corner, table) in zip(("C0", "C3"), tables.items()):
         label = f"{corner.process}, res and cap {corner.res}, {corner.temp:g} C, {corner.vdd:g} V"

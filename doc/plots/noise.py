@@ -53,10 +53,10 @@ def main():
     share = total / (held["iout_mean_na"] * 1e-9) * 100
 
     # Draw the density
-    figure, axis = common.axes(f"Extracted core, IOUT1 noise, tt, {corner.temp:g} C, {corner.vdd:g} V, "
+    figure, axis = common.axes(f"Extracted leaves, IOUT1 noise, tt, {corner.temp:g} C, {corner.vdd:g} V, "
                                f"code {DEFAULT_CODE}", "Frequency (Hz)", "Current noise density (A/\u221aHz)")
     fitted = model.fit_noise(frequencies, density)
-    axis.loglog(frequencies, density, color="C0", linewidth=2, label="extracted core, .noise")
+    axis.loglog(frequencies, density, color="C0", linewidth=2, label="extracted leaves, .noise")
     axis.loglog(frequencies, [model.noise_density(frequency, fitted) for frequency in frequencies], color="C1",
                 linestyle="--", label=f"model, white + flicker/f^{fitted.exponent:.3f}")
     axis.legend(loc="lower left", fontsize=9)

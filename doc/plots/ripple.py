@@ -44,10 +44,10 @@ def main():
         raise common.Refused(f"the ripple run holds {len(frequencies)} points, expected {expected}")
 
     # Draw the largest output's ripple
-    title = (f"Extracted core, output ripple for {RIPPLE_V * 1e3:g} mV on VDD, tt, {corner.temp:g} C, "
+    title = (f"Extracted leaves, output ripple for {RIPPLE_V * 1e3:g} mV on VDD, tt, {corner.temp:g} C, "
              f"{corner.vdd:g} V, code {DEFAULT_CODE}")
     figure, axis = common.axes(title, "Frequency (Hz)", f"Largest output ripple (% of {NOMINAL_NA:g} nA)")
-    axis.loglog(frequencies, ripple, color="C0", linewidth=2, label="extracted core, .ac")
+    axis.loglog(frequencies, ripple, color="C0", linewidth=2, label="extracted leaves, .ac")
     axis.grid(True, which="minor", color="#eeeeee", linewidth=0.4)
     nearest = {frequency: min(range(len(frequencies)),
                               key=lambda position: abs(math.log(frequencies[position] / frequency)))

@@ -23,7 +23,7 @@ def main():
     start = RAMP * 1.6 / corner.vdd
     stop = start + SETTLE
 
-    # Ramp the supply and TRIM4 together as benches/startup.sp does, from rest, without a nodeset
+    # Ramp the supply and TRIM4 together as the startup testbench does, from rest, without a nodeset
     ramp = f"pwl(0 0 {RAMP:g} {corner.vdd:g})"
     drive = common.supply_lines(corner.vdd, DEFAULT_CODE, supply=f"vdd vdd 0 {ramp}", high=ramp)
     body = [".option method=gear", "", *drive, *common.loaded_outputs()]
@@ -55,7 +55,7 @@ def main():
 
     # Draw the first microseconds, where the peaks are, with the final level marked
     shown = time <= SHOWN
-    title = f"Extracted core at power-up, tt, {corner.temp:g} C, {RAMP * 1e6:g} us ramp to {corner.vdd:g} V"
+    title = f"Extracted leaves at power-up, tt, {corner.temp:g} C, {RAMP * 1e6:g} us ramp to {corner.vdd:g} V"
     figure, axis = common.axes(title, "Time (us)", "Output current (nA)")
     for index, output in enumerate(outputs, start=1):
         axis.plot(time[shown] * 1e6, output[shown], linewidth=1.2, label=f"IOUT{index}")

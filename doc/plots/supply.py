@@ -30,9 +30,9 @@ def main():
     nearest = {vdd: min(range(len(supplies)), key=lambda position: abs(supplies[position] - vdd)) for vdd in QUOTED}
     parameters = CORNERS["tt"]
     line = [model.current_na(corner.temp, vdd, DEFAULT_CODE, parameters) for vdd in supplies]
-    title = f"Extracted core against supply, tt, {corner.temp:g} C, code {DEFAULT_CODE}"
+    title = f"Extracted leaves against supply, tt, {corner.temp:g} C, code {DEFAULT_CODE}"
     figure, axis = common.axes(title, "Supply VDD (V)", "Mean output current (nA)")
-    axis.plot(supplies, means, color="C0", linewidth=2, label="extracted core, ngspice")
+    axis.plot(supplies, means, color="C0", linewidth=2, label="extracted leaves, ngspice")
     axis.plot(supplies, line, color="C1", linestyle="--", label="model, tt constants")
     middle = means[nearest[1.8]]
     axis.set_ylim(middle * (1 - SPAN), middle * (1 + SPAN))

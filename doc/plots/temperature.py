@@ -26,9 +26,9 @@ def main():
     # Draw the model over it
     parameters = CORNERS["tt"]
     curve = [model.current_na(temp, corner.vdd, DEFAULT_CODE, parameters) for temp in temps]
-    title = f"Extracted core against temperature, tt, {corner.vdd:g} V, code {DEFAULT_CODE}"
+    title = f"Extracted leaves against temperature, tt, {corner.vdd:g} V, code {DEFAULT_CODE}"
     figure, axis = common.axes(title, "Temperature (C)", "Mean output current (nA)")
-    axis.plot(temps, means, color="C0", linewidth=2, label="extracted core, ngspice")
+    axis.plot(temps, means, color="C0", linewidth=2, label="extracted leaves, ngspice")
     axis.plot(temps, curve, color="C1", linestyle="--", label="model, tt constants")
     axis.legend()
     source = common.extracted_source(corner, f", .dc temp 0 to 70 C at code {DEFAULT_CODE}")

@@ -45,10 +45,10 @@ def main():
     parameters = CORNERS["tt"]
     points = [model.current_na(corner.temp, corner.vdd, code, parameters) for code in CODES]
     low, high = WINDOW_NA
-    title = f"Extracted core at every trim code, tt, {corner.temp:g} C, {corner.vdd:g} V"
+    title = f"Extracted leaves at every trim code, tt, {corner.temp:g} C, {corner.vdd:g} V"
     figure, axis = common.axes(title, "Trim code (TRIM4..TRIM0)", "Mean output current (nA)")
     axis.axhspan(low, high, color="C2", alpha=0.15, label=f"trim window, {low:g} to {high:g} nA")
-    axis.plot(CODES, means, "o", color="C0", markersize=5, label="extracted core, ngspice")
+    axis.plot(CODES, means, "o", color="C0", markersize=5, label="extracted leaves, ngspice")
     axis.plot(CODES, points, "x", color="C1", markersize=6, label="model, tt constants")
     axis.set_xticks([*range(0, 32, 4), CODES[-1]])
     axis.legend()

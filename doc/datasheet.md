@@ -13,7 +13,9 @@ Every figure below names its source. "Sign-off run" is `signoff run signoff/gist
 | IOUT1 to IOUT4 | output | sourcing, 250 nA after trim into a node from 0 V to VDD − 0.4 V |
 | TRIM4 to TRIM0 | input | trim code, CMOS levels of the VDD domain, 1 shorts a segment of the network |
 
-Drive the trim pins from a register or a fuse bank in the VDD domain. They are gate inputs with no pull of their own, so a floating pin leaves the code undefined. Code 16 (TRIM4 high, the rest low) is the default, and a higher code gives more current. Every testbench set the code from power-up, with the high pins rising with the supply. A change of code while the macro runs was not simulated.
+Drive the trim pins from a register or a fuse bank in the VDD domain. They are gate inputs with no pull of their own, and each carries an n-diode to VSS against antenna charge. Code 16 (TRIM4 high, the rest low) is the default, and a higher code gives more current. Every testbench set the code from power-up, with the high pins rising with the supply.
+
+Pins left undriven settle at code 0, which gives 203.5 nA at tt, 19.6% under the target, so drive them. A change of code while the macro runs disturbs the outputs briefly: a step from code 15 to 16 dips one output by up to 4.0% for about 20 ns, and the outputs settle within 0.5% in 2.7 to 4.6 µs. Both figures come from the runs of the design review's third review on the extracted core (Design review, third review, finding T7) and were not rerun on the drawn macro.
 
 Every output was simulated into the next stage that the macro is meant for, an nfet_01v8 diode of W = L = 2 µm with 1 pF, which sits near 0.57 V at 250 nA. Moving an output node anywhere from 0 V to VDD − 0.4 V changes its current by at most 0.051%. Tie an unused output to VSS. A floating output was not simulated.
 
@@ -109,11 +111,37 @@ The output noise density is S(f) = white + flicker/f^γ, fitted to the `.noise` 
 
 A part trimmed at 27 C and 1.8 V and then taken to the corner's own supply and temperature is predicted within 0.02% at tt, 0.71% at ss_cold (0 C) and 0.79% at ff_hot (70 C), against at most 2% (sign-off run, row model_agreement). The errors come from temperature rather than process: at tt the same model is 0.72% low at 0 C and 0.77% high at 70 C (plots), because it holds K_eff constant while the transistors' I·R/T departs slightly from a constant.
 
-## Layout
+## Supply ripple and crosstalk
 
-The core, which holds the reference core, the trim network and the mirror, is drawn in `layout/gistral_core.py` and measures 174.17 by 166.06 µm (28,923 µm²). It passes DRC in the kit's KLayout deck and in Magic with zero errors, and LVS matches. The cascode bias and the start-up are not drawn yet, so the area of the whole macro is not known.
+A 10 mV ripple on VDD moves every output by 0.0126% of 250 nA at 1 kHz at worst, against the macro's own limit of 0.1%. The ripple rises with frequency to 0.95% at 100 kHz and 4.9% at 1 MHz, over the stretch goals of 0.5% and 2% (macro sign-off run, worst corners ff_hot and ss_cold). PG and PC follow the supply closely, V(VDD) − V(PG) moving by only 0.17 to 0.22 mV and V(VDD) − V(PC) by 0.56 to 0.77 mV per 10 mV at 100 kHz and 1 MHz. The rise comes through each output's own capacitance to VDD, about 190 fF of cascode drain junction in the VDD well, overlap and wire (including the VDD shields beside every output trunk), into the next stage's 1 pF. Decoupling PG and PC cannot remove it. If your front end needs better rejection above 10 kHz, filter VDD or add capacitance at the front end's own bias node.
 
-![gistral_core layout](gistral_core_layout.png)
+![Output ripple against frequency for 10 mV on VDD](plot_ripple.png)
+
+The ripple plot is an AC run of `benches/ripple.sp` at tt with the core extracted and casbias and the start-up as schematics (`make plots` of 2026-12-25, before both leaves were drawn), which reads within 1.5% of the macro sign-off run at 1 kHz, 100 kHz and 1 MHz.
+
+When one output steps from 0.6 V to VDD − 0.4 V in 100 ns with the others held at 0.6 V, the others move by up to 4.7% 0.1 µs after the edge and by at most 0.18% from 1 µs after it, against a stretch goal of 1%. They are back within 0.1% after 6.8 to 8.1 µs, and the net charge coupled into each is under 0.6 fC (macro sign-off run, IOUT1 and then IOUT3 stepped). VDD shield tracks between the output trunks keep the outputs off each other and off the bias trunks; what remains is PC lifted through the stepped output's cascode.
+
+## Placement
+
+The macro is one hard block of 174.17 by 170.36 µm (29,672 µm², LVS figure `gistral.area_um2`). `make lef` writes its LEF abstract with Magic from the GDS, which `signoff` checks. Metal 1 and 2 inside the outline are obstructed, and metal 3 is obstructed except for the supply straps, so route over the macro on metal 4 and above. Every pin lies on the outline:
+
+| Pin | Edge | Layer | Position (µm) | Width (µm) |
+|---|---|---|---|---|
+| VDD | top, reaching left and right | met3 | y 168.46 to 170.36, full width | 1.9 |
+| VSS | bottom, reaching left and right | met3 | y 0 to 1.9, full width | 1.9 |
+| IOUT1 | right | met2 | y 161.32 to 161.82 | 0.5 |
+| IOUT2 | right | met2 | y 162.72 to 163.22 | 0.5 |
+| IOUT3 | right | met2 | y 164.12 to 164.62 | 0.5 |
+| IOUT4 | right | met2 | y 165.52 to 166.02 | 0.5 |
+| TRIM4 | bottom | met2 | x 3.35 to 3.85 | 0.5 |
+| TRIM3 | bottom | met2 | x 10.76 to 11.26 | 0.5 |
+| TRIM2 | bottom | met2 | x 18.17 to 18.67 | 0.5 |
+| TRIM1 | bottom | met2 | x 25.58 to 26.08 | 0.5 |
+| TRIM0 | bottom | met2 | x 37.55 to 38.05 | 0.5 |
+
+Each output trunk runs between two VDD shield tracks up to the right edge. Keep other signals off the right edge beside the outputs, and take each output away on its own track. The macro's internal bias nets keep at least 2 µm inside the outline. `cells/gistral.v` is a blackbox module and `cells/gistral.sym` an xschem symbol, both with the ports in the order of `cells/gistral.spice`.
+
+![gistral layout](gistral_layout.png)
 
 ## Limits and open items
 
