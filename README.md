@@ -17,7 +17,7 @@ Gistral is a trimmed 250 nA bias-distribution hard macro for SKY130. A weak-inve
     TRIM4..TRIM0 ─► trim network ─► VSS                    NG, PG
 ```
 
-`gistral_core` groups the reference core, the trim network and the mirror, which are matched to each other and drawn together (see Drawn core below). The cascode bias and the start-up stay schematic blocks, joined to the core's pins through estimated top-level wire loads in `cells/gistral.spice`. The gate of MN2 has its own net, NG2, which the top cell ties to NG, so that the core's positive loop can be opened at MN2 alone.
+`gistral_core` groups the reference core, the trim network and the mirror, which are matched to each other and drawn together. The cascode bias `gistral_casbias` and the start-up `gistral_startup` are drawn as leaves of their own, and `cells/gistral.spice` joins the three with instances only (see Drawn macro below). The gate of MN2 has its own net, NG2, which the top cell ties to NG, so that the core's positive loop can be opened at MN2 alone.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -30,23 +30,23 @@ The default code is 16 (TRIM4 high), and a higher code gives more current. The t
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/gistral.toml` of 2026-12-25, with the model testbench and the trim routine's K_eff correction, in which `gistral_core` is its extracted layout (capacitance only) and the cascode bias and the start-up are schematic netlists. The sign-off command therefore labels every row "met on the schematic", since two of the three blocks have no layout. Each figure is the worst that the run reports over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 70 C, low).
+Every figure below comes from one `signoff run signoff/gistral.toml` of 2026-12-25 (commit @COMMIT@), in which `gistral_core`, `gistral_casbias` and `gistral_startup` are their extracted layouts (capacitance only) under the schematic top level. Each figure is the worst that the run reports over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 70 C, low).
 
 | Row | Limit | Value | Corner | Netlist |
 |---|---|---|---|---|
-| function_typical, output mean at code 16 | 242.5 to 257.5 nA | 253.00 nA | tt | extracted core |
-| function_corners, smallest output at code 16 | at least 175 nA | 208.23 nA | ss_cold | extracted core |
-| trimmed_mean, after one trim at 1.8 V, 27 C | 242.5 to 257.5 nA | 251.97 nA (range 249.16 to 251.97) | ss_cold | extracted core |
-| gm_tracking, I·R/T from 0 to 70 C | at most 5% | 0.460% | ff_hot | extracted core |
-| gm_tracking_2pct (stretch) | at most 2% | 0.460% | ff_hot | extracted core |
-| supply_sensitivity, 1.6 to 1.98 V | at most 2% | 0.076% | ff_hot, 0 C | extracted core |
-| compliance, 0 V to VDD − 0.4 V | at most 1% | 0.051% | ff_hot | extracted core |
-| matching, 3σ of (IOUT1 − IOUT2)/mean, 50 samples | within ±6% | −2.95% | tt | extracted core |
-| startup, t95 after the supply reaches 1.6 V | at most 50 µs | 17.05 µs | ss_cold, 1 µs ramp | extracted core |
-| quiescent, supply current less the outputs | at most 2.0 µA | 0.696 µA | tt | extracted core |
-| stability, peak gain of the core loop | at most −3 dB | −9.46 dB | ff_hot | extracted core |
-| model_agreement, trimmed current, model against transistors | at most 2% | 0.788% | ff_hot | model and extracted core |
-| noise (stretch), 0.1 Hz to 10 kHz, from .noise | under 0.1% of 250 nA | 0.0314% | ff_hot | extracted core |
+| function_typical, output mean at code 16 | 242.5 to 257.5 nA | 253.00 nA | tt | extracted leaves |
+| function_corners, smallest output at code 16 | at least 175 nA | 208.23 nA | ss_cold | extracted leaves |
+| trimmed_mean, after one trim at 1.8 V, 27 C | 242.5 to 257.5 nA | 251.97 nA (range 249.16 to 251.97) | ss_cold | extracted leaves |
+| gm_tracking, I·R/T from 0 to 70 C | at most 5% | 0.460% | ff_hot | extracted leaves |
+| gm_tracking_2pct (stretch) | at most 2% | 0.460% | ff_hot | extracted leaves |
+| supply_sensitivity, 1.6 to 1.98 V | at most 2% | 0.076% | ff_hot, 0 C | extracted leaves |
+| compliance, 0 V to VDD − 0.4 V | at most 1% | 0.051% | ff_hot | extracted leaves |
+| matching, 3σ of (IOUT1 − IOUT2)/mean, 50 samples | within ±6% | −2.95% | tt | extracted leaves |
+| startup, t95 after the supply reaches 1.6 V | at most 50 µs | 17.05 µs | ss_cold, 1 µs ramp | extracted leaves |
+| quiescent, supply current less the outputs | at most 2.0 µA | 0.696 µA | tt | extracted leaves |
+| stability, peak gain of the core loop | at most −3 dB | −9.46 dB | ff_hot | extracted leaves |
+| model_agreement, trimmed current, model against transistors | at most 2% | 0.788% | ff_hot | model and extracted leaves |
+| noise (stretch), 0.1 Hz to 10 kHz, from .noise | under 0.1% of 250 nA | 0.0314% | ff_hot | extracted leaves |
 
 The project adds rows of its own, all met in the same run.
 
@@ -134,12 +134,13 @@ On the tester, `gistral-trim IN.csv OUT.csv` (or `python -m gistral.trim IN.csv 
 
 Each planted fault is a patch under `tests/faults/` that `signoff run` applies to a copy of the project, and each must turn a passing item into a failing one.
 
-| Fault | Slip | Caught by | In the sign-off run of 2026-12-25 |
+| Fault | Slip | Caught by | In the sign-off runs of 2026-12-25 |
 |---|---|---|---|
-| fault_circuit | the start-up's replica leg drawn a tenth of its width | row startup_from_low | no t95 from the low state at tt and ff_hot |
+| fault_circuit | the start-up's replica leg a tenth of its width, in its layout script and netlist together, rebuilt with `make layout` | row startup_from_low | @FAULT_CIRCUIT@ |
 | fault_circuit_model | TRIM2 and TRIM3 crossed between the top level and the core | row model_agreement | 7.42% at ss_cold |
 | fault_trim_routine | the trim routine's K_eff correction turned upside down | `python3 -m pytest -q tests/test_trim.py` | test_correction_matches_the_transistors fails |
-| fault_layout (core configuration) | segment 2 drawn with three strips | LVS | merged length 20.4 µm against 27.2 µm |
+| fault_layout (core configuration) | segment 2 drawn with three strips | LVS | @FAULT_LAYOUT@ |
+| fault_macro_layout (macro configuration) | PC left unconnected between casbias and the core in `layout/gistral.py` | LVS of the macro | @FAULT_MACRO@ |
 
 ## Budgets
 
@@ -160,38 +161,62 @@ The plan sets a budget for each figure, inside its limit. The figures are from t
 
 PG and PC are over their 0.3 pF budget. The capacitance figures are sums over `build/extracted/gistral_core.spice` as written by `signoff extract signoff/gistral_core.toml gistral_core`. Of PG's 468 fF, 396 fF couples to the sources and drains beside its own gate fingers (VDD and the six leg drains), which is the fringe of 2880 µm of gate width rather than wire, beside the 2160 µm² of gate area that PG drives. The budget was set for the start-up time, which stays at 17.1 µs against its 20 µs budget.
 
-## Drawn core
+## Drawn macro
 
-`layout/gistral_core.py` draws `gistral_core` with klayout.db from the kit's layers, and `make layout` writes `build/layout/gistral_core.gds`. The core is 174.17 by 166.06 µm (28,923 µm², figure `gistral_core.area_um2` of `signoff run signoff/gistral_core.toml`).
+`layout/gistral.py` places the three drawn leaves and wires them, and `make layout` writes every leaf's GDS and `build/layout/gistral.gds`. Each leaf has its own klayout.db script in `layout/`, and the scripts share the drawing helpers of `layout/draw.py`. The macro is 174.17 by 170.36 µm (29,672 µm², figure `gistral.area_um2` of `signoff run signoff/gistral_macro.toml`), 749 µm² over the core's earlier 28,923 µm², because the PMOS rows grew by 4.3 µm in height, mostly for the VDD shield tracks between and above the output trunks. No bound is set on the area, since the sinks of the next step add to it. Casbias (20.41 by 59.87 µm) and the start-up (80.46 by 28.58 µm) sit inside the core's outline.
 
-![gistral_core layout](doc/gistral_core_layout.png)
+![gistral layout](doc/gistral_layout.png)
 
 The picture is generated from the layout by `doc/layout_picture.py` (`make picture`).
 
-- The PMOS rows sit at the top in one n-well. The unit halves run in the order dummy 1 2 A B 3 4 4 3 B A 2 1 dummy, with the cascode halves in a second row in the same order. Every half is six fingers of W 40 µm, and n-taps sit between all columns, since every p-diffusion must lie within 15 µm of a tap.
-- The NMOS array sits at the bottom right. MN1 is the centre of a 3 by 3 array of units with the eight units of MN2 around it and a ring of sixteen dummy units, and the two cascodes sit in a sixth column. Each unit is four fingers of W 10 µm, L 2 µm.
-- The trim array sits at the bottom left: 84 res_high_po strips with a dummy strip at each side, the fixed string and every segment split about the array's centre with segment 0 in the middle, and the five switches below the strips beside their pins.
-- PG and PC run as straight trunks along the PMOS rows. One channel between the arrays carries RT, NG2, NG and NC.
-- Every port is labelled on metal in the top cell. IOUT1 to IOUT4, PC, NG, NG2 and NC end at the right edge, TRIM4 to TRIM0 and VSS at the bottom edge, and VDD along the top.
+- The PMOS rows sit at the top in one n-well. The unit halves run in the order dummy 1 2 A B 3 4 4 3 B A 2 1 dummy, with the cascode halves in a second row in the same order. Every half is six fingers of W 40 µm, and n-taps sit between all columns, since every p-diffusion must lie within 15 µm of a tap. Above the cascodes the output trunks IOUT1 to IOUT4 each run between two VDD shield tracks to the right edge, and NG and PG follow under a last shield.
+- The NMOS array sits at the bottom right. MN1 is the centre of a 3 by 3 array of units with the eight units of MN2 around it and a ring of sixteen dummy units, and the two cascodes sit in a sixth column against their left tap. Each unit is four fingers of W 10 µm, L 2 µm.
+- The trim array sits at the bottom left: 84 res_high_po strips with a dummy strip at each side, the fixed string and every segment split about the array's centre with segment 0 in the middle, and the five switches below the strips beside their pins, each with an n-diode against antenna charge.
+- NG, PG and PC leave the left end of the PMOS rows on metal 3 risers. One channel between the arrays carries RT, NG2, NG, NC, PG and PC, and the top level ties NG2 to NG at the channel's left end.
+- Casbias sits left of the PMOS rows, its PMOS devices with the mirror's finger width and lengths and dummy fingers at both ends, and joins PG and PC at the risers and NG and NC in the channel.
+- The start-up sits above the trim array. Its replica leg has vertical gates like the mirror's units, and the sense diode sits between its twelve copies with a dummy at each end. It joins NG, PG and PC in the channel.
+- VDD and VSS are metal 3 straps 1.9 µm wide along the top and bottom edges, each reaching both sides, and metal 3 rails down the left edge feed the two small leaves.
 
-`signoff run signoff/gistral_core.toml` judges the core alone: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, and its row core_function, which holds the smallest output at 208.23 nA (ss_cold) against at least 175 nA. The command lists core_function as open, because the cascode bias and the start-up have no layout, and `signoff/pending` says so. The test `tests/test_layout.py` counts the strips of the extracted trim network against `python/gistral/network.py`.
+| Pin | Edge | Layer | Width (µm) |
+|---|---|---|---|
+| VDD | top, both sides | met3 | 1.9 |
+| VSS | bottom, both sides | met3 | 1.9 |
+| IOUT1 to IOUT4 | right, at y 161.57, 162.97, 164.37 and 165.77 µm, each between VDD shields | met2 | 0.5 |
+| TRIM4 to TRIM0 | bottom, at x 3.60, 11.01, 18.42, 25.83 and 37.80 µm | met2 | 0.5 |
+
+The views for a chip team are built from the same sources:
+
+| View | File | Built by |
+|---|---|---|
+| GDS | `build/layout/gistral.gds` | `make layout` |
+| LEF abstract | `build/layout/gistral.lef` | `make lef`: Magic reads the GDS and writes pins from the top cell's labels and one obstruction a layer over the rest |
+| Verilog blackbox | `cells/gistral.v` | written by hand, ports in the subcircuit's order |
+| xschem symbol | `cells/gistral.sym` | written by hand, pins in the subcircuit's order |
+| SPICE | `cells/gistral.spice` | written by hand, the three leaves joined by instances |
+
+`tests/test_views.py` places the symbol in a small schematic, netlists it with xschem and compares the pin order with the subcircuit's ports, and reads the Verilog ports the same way. `tests/test_macro_layout.py` traces every net of the macro's GDS from its labels and fails when a shape of NG, NG2, PG, PC, NC or RT lies within 2 µm of the boundary, when a pin is off the outline, under 0.5 µm or not a port, or when VDD or VSS does not reach two opposite sides. The LEF carries no USE POWER or USE GROUND on VDD and VSS, since Magic writes the pins from GDS labels, so declare them as supply pins in your floorplan.
+
+`signoff run signoff/gistral_core.toml` judges the three leaves on their own: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match for each, and its row core_function (@CORE_FUNCTION@). `signoff run signoff/gistral_macro.toml` judges the assembled macro as one cell: DRC, LVS, the LEF check, `macro_function` at every corner, and the rows below on the whole extracted macro. Its LVS catches `fault_macro_layout`. The test `tests/test_layout.py` counts the strips of the extracted trim network against `python/gistral/network.py`. The extracted core holds 407 devices (168 pfet and 148 nfet fingers, dummies included, 86 res_high_po strips and 5 diodes).
+
+@MACRO_TABLE@
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45 and the sky130A PDK under `$PDK_ROOT`. `signoff run` ends with its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the open-items list in `signoff/pending`.
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45, Magic (for the LEF), xschem (for the symbol test) and the sky130A PDK under `$PDK_ROOT`. `signoff run` ends with its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the open-items list in `signoff/pending`.
 
 The main commands:
 
 | Command | What it does |
 |---|---|
 | `make sim` | runs the macro at typical and prints its four output currents and the quiescent current |
-| `make layout` | draws the core into `build/layout/gistral_core.gds` |
-| `make test` | what CI runs: draws the core, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, trims the model population, extracts the core and runs the pytest tests, which also check the trim netlist's generator, the extracted strip counts, the tester command on its cases and the committed misses file |
+| `make layout` | draws every leaf into `build/layout/` and the whole macro into `build/layout/gistral.gds` |
+| `make lef` | writes the macro's LEF abstract `build/layout/gistral.lef` with Magic from its GDS |
+| `make test` | what CI runs: draws the macro and writes its LEF, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, trims the model population, extracts the leaves and runs the pytest tests, which also check the macro's edges, pins and views, the trim netlist's generator, the extracted strip counts, the tester command on its cases and the committed misses file |
 | `make constants` | runs the model testbench at tt, ss_cold and ff_hot and writes `python/gistral/constants.py` |
 | `make population` | trims the model population and writes `doc/trim_misses.csv` |
-| `make plots` | draws the datasheet's plots from the extracted core and the model at tt (needs matplotlib, which CI does not install) |
+| `make plots` | draws the datasheet's plots from the extracted leaves and the model at tt (needs matplotlib, which CI does not install) |
 | `make crossings` | runs every bench once at the crossings of the specification's ranges and writes `doc/crossings.md` (outside CI) |
-| `make picture` | draws `doc/gistral_core_layout.png` from the layout |
+| `make picture` | draws `doc/gistral_core_layout.png` and `doc/gistral_layout.png` from the layouts |
 
 A whole run of `.ci/run` took 12 min 30 s of wall time on 8 cores, in a clean clone of commit 00451a0 with an empty HOME on 2026-12-25, inside the 30 minutes allowed. Of that, the macro's sign-off spent 557 s on its rows and 126 s on its three planted faults, and the core's sign-off under two minutes.
 
@@ -199,11 +224,11 @@ A whole run of `.ci/run` took 12 min 30 s of wall time on 8 cores, in a clean cl
 
 | Path | Contents |
 |---|---|
-| `cells/` | one SPICE subcircuit a block, the drawn grouping `gistral_core.spice`, the top `gistral.spice`, and `gen_trim.py`, which writes `gistral_trim.spice` and the testbenches' copy `gistral_trim_replica.spice` |
+| `cells/` | one SPICE subcircuit a block, the drawn grouping `gistral_core.spice`, the top `gistral.spice`, its Verilog blackbox `gistral.v` and xschem symbol `gistral.sym`, and `gen_trim.py`, which writes `gistral_trim.spice` and the testbenches' copy `gistral_trim_replica.spice` |
 | `benches/` | one ngspice testbench a bench of the sign-off configuration, the command testbenches `trim.py` and `model.py`, and their shared `macro.py` |
 | `python/gistral/` | the trim network's counts, the model, its fitted constants, the trim routine, the tester command and the population; `python/gen_constants.py` writes the constants |
-| `layout/` | the klayout.db script of the core |
+| `layout/` | the klayout.db scripts of the core, casbias, the start-up and the macro, their shared helpers `draw.py`, and the Magic script of the LEF |
 | `crossings/` | the crossings configuration and its report generator |
-| `signoff/` | the locked limits, the macro's and the core's configurations, and the open-items list |
+| `signoff/` | the locked limits, the configurations of the rows (`gistral.toml`), the leaves (`gistral_core.toml`) and the whole drawn macro (`gistral_macro.toml`), and the open-items list |
 | `tests/` | pytest tests, the tester command's cases in `cases/`, and in `faults/` the patches of the planted faults |
 | `doc/` | the datasheet with its plots and their scripts in `plots/`, the design review table, the design notes, the crossings report, the population's misses file, and the layout picture with its script |

@@ -116,3 +116,21 @@ The first LVS of the whole macro reported 19 nfets and 40 pfets in the layout ag
 ## Shield tracks against supply ripple
 
 The VDD shields between the output trunks cut the crosstalk from one output's step at 1 µs after the edge from 1.76% to 0.13% (tt, `benches/crosstalk.sp` on the core before and after the shields, extracted, in a scratch clone). They also add 36 to 38 fF of wire from each output to VDD, which is the path of the supply ripple at high frequency, so the ripple at 100 kHz rose from 0.85% to 0.92% and at 1 MHz from 4.3% to 4.6% (tt, `benches/ripple.sp`, same runs). Both ripple figures are stretch goals that the shields did not cause to miss: before them the outputs already moved 0.83% and 4.3%. The shields were kept, because the crosstalk goal is met with them and missed without.
+
+## Power-up peak and the sense node's junction
+
+The first drawings of the start-up shared the replica cascode's drain strips between fingers, and the power-up peak at ff_hot with a 1 µs ramp rose from 2.59 times the final current (schematic start-up) to 3.47 and 4.25, and to 5.17 at the crossing ff, 1.98 V, 0 C, resistors high. During a fast ramp the drain junction of the cascode, which is the sense node, sits in the VDD well and lifts sense with the supply, which releases the start-up early while PG is still falling. The schematic start-up with that drain at half its area alone gave 4.60 at ff_hot, and 10 or 20 fF added from sense to VDD gave 3.43 and 6.22, so the peak does not follow the junction monotonically. The cascode's drains are now its outer strips, so the extracted sense node carries the netlist's own junction (ad 6.96, pd 49.2 against 6.96 and 48.58). Runs: `signoff sim signoff/gistral.toml startup --corner ff_hot --samples 0` and `signoff sim crossings/gistral.toml startup --corner ff_1v98_0c_high --samples 0`, with ngspice reruns of the decks that signoff wrote, on the start-up drafts of 2026-12-25.
+
+With the start-up drawn, the peak at the crossings ff, 1.98 V, 0 C, resistors high and sf, 1.6 V, 0 C, resistors high is 3.91 and 3.88 times the final current (extracted start-up) against 3.69 and 1.82 with the schematic start-up. Both stay under the row's limit of 4 but over the plan's budget of 3.6. A retune of the release on the extracted leaf, for example a drawn capacitor from sense to VDD in both netlist and layout, is the lever and was not tried here.
+
+## Narrow replica fingers
+
+A pfet finger narrower than the mirror's 40 µm carries more current for its width in weak inversion: at tt and a VGS of −0.7 V, W 12 µm carries 8% more per µm, W 6 µm 27% more and W 0.6 µm 11.5 times as much. The replica leg is drawn in two fingers of W 12 µm, not four of W 6 µm. The first layout of the planted fault drew its W 2.4 µm replica as four fingers of W 0.6 µm, which carried so much more current that the start-up still released (enable ended at 9 mV) and the fault was not caught. The fault now draws one finger of W 2.4 µm, and the start-up stays partly on at tt and ff_hot (enable at 509 and 566 mV at the end), which the row startup_from_low reports.
+
+## Start-up benches and the extracted start-up
+
+The startup testbenches read the drain currents of the start-up's pulls (`@m.xdut.xstartup.xpgpull...`), which have no name once the leaf is extracted. They now judge the end state on the start-up's `enable` net: below 200 mV every pull carries under 0.5 nA, since the strongest (W/L 0.7/8, drain at 1.98 V) reaches 0.5 nA at 231 mV at worst over tt, ss, ff, sf and fs from −40 to 125 C (DC sweeps of the three pulls). The flat extraction of the whole macro names that net `xdut.xstartup_enable` where the leaf configuration names it `xdut.xstartup.enable`, so `benches/startup.sp` and `benches/macro_startup.sp` differ only in the probe and include one body, `benches/startup_body.spice`.
+
+## Model constants after the leaves were drawn
+
+With casbias and the start-up extracted, the row trim_constants missed by 0.96 to 1.43% (sign-off run of 2026-12-25 before the refit): the supply slope s fell from 0.169 to 0.167%/V at tt and K_eff,0 rose by 0.02 to 0.03%. `make constants` refitted them. Its generator had stopped on the missed row, since `signoff sim` exits non-zero when a row misses, and it now accepts a miss of trim_constants alone, which is why it runs. The population is unchanged: all 1000 parts land inside the window.
