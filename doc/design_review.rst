@@ -179,13 +179,13 @@ The third review measured the landed macro (core extracted, casbias and start-up
      - medium
      - VDD shield tracks between every pair of outputs and between the outputs and the bias trunks, tied to the ring and to every tap column.
      - Stretch row output_crosstalk (``benches/crosstalk.sp``, aggressors IOUT1 then IOUT3, victims held at 0.6 V, 10 ns step).
-     - @CROSSTALK@
+     - Met: the other outputs move by at most 0.179% (ff_hot) from 1 µs after the edge, against the goal of 1%, and by 4.32 to 4.69% 0.1 µs after it.
    * - T3
      - A 10 mV supply ripple moved the outputs by 0.011% at 1 kHz, 0.83% at 100 kHz and 4.3% at 1 MHz.
      - low
      - The in-band rejection is held by a row, and the rest is printed and stated in the datasheet.
      - Own row supply_ripple_1k and stretch rows supply_ripple_100k and supply_ripple_1meg (``benches/ripple.sp``).
-     - @RIPPLE@
+     - supply_ripple_1k met at 0.0126% (ss_cold) against 0.1%. The stretch rows miss: 0.945% at 100 kHz (ff_hot) against 0.5% and 4.86% at 1 MHz (ss_cold) against 2%. The datasheet states all three.
    * - T4
      - VSS was one small metal 2 patch, VDD a metal 1 ring, PG stopped short of the right edge, and there was no LEF.
      - medium
@@ -197,7 +197,7 @@ The third review measured the landed macro (core extracted, casbias and start-up
      - low
      - Casbias sits in the corner left of the PMOS rows and the start-up in the strip above the trim array, both inside the core's outline.
      - Goal ``gistral.area_um2`` of the macro configuration.
-     - @AREA@
+     - 29,672 µm² (174.17 by 170.36 µm), 749 µm² over the core's earlier 28,923 µm², since the PMOS rows grew by 4.3 µm for the shield tracks. Casbias (1,221.9 µm²) and the start-up (2,299.1 µm²) sit inside the core's outline.
    * - T6
      - Each trim pin drove 6 µm² of switch gate through metal alone, and the sign-off runs no antenna rules.
      - low
@@ -221,13 +221,13 @@ The third review measured the landed macro (core extracted, casbias and start-up
      - high
      - No decoupling is drawn. The row at 1 kHz gates, and the 100 kHz and 1 MHz rows are stretch rows with V(VDD) − V(PG) and V(VDD) − V(PC) printed beside them.
      - Rows supply_ripple_1k, supply_ripple_100k and supply_ripple_1meg.
-     - @RIPPLE9@
+     - As T3. V(VDD) − V(PG) moves by 0.17 to 0.22 mV and V(VDD) − V(PC) by 0.56 to 0.77 mV per 10 mV at 100 kHz and 1 MHz, so the bias nets already follow the supply and the ripple comes through the outputs' own capacitance.
    * - T10
      - A crosstalk row read at the edge would measure the edge, and the benches stepped at 200 ns.
      - medium
-     - The crosstalk bench steps at 10 ns at most and reads the move from 1 µs after the edge, with the settling time to 0.1% and the coupled charge printed apart.
+     - The crosstalk bench keeps the 100 ns edge, simulates with a time step of 10 ns at most, and reads the move from 1 µs after the edge, with the move 0.1 µs after it, the settling time to 0.1% and the coupled charge printed apart.
      - Stretch row output_crosstalk.
-     - @CROSSTALK10@
+     - Settling back within 0.1% takes 6.76 to 8.13 µs, and the net charge into a victim is 0.36 to 0.56 fC, printed beside the row.
    * - T11
      - Extended rows with ``at = {temp = ...}`` keep each corner's resistors and never run the worst start-up cases.
      - high
@@ -239,13 +239,13 @@ The third review measured the landed macro (core extracted, casbias and start-up
      - high
      - fault_circuit patches ``layout/gistral_startup.py`` and ``cells/gistral_startup.spice`` together and rebuilds with ``make layout``.
      - Faults check of ``signoff/gistral.toml``, caught by startup_from_low.
-     - @FAULT12@
+     - Caught: with the replica leg a tenth of its width in layout and netlist, startup_from_low gives no t95 from the low state at tt and ff_hot, where the start-up stays partly on.
    * - T13
      - The macro's LVS would fail on the estimated wire capacitors in ``cells/gistral.spice``.
      - high
      - ``cells/gistral.spice`` joins the leaves with instances only. The rows that the top-level wiring can move (start-up, ripple, crosstalk) also run on the whole extracted macro.
      - LVS of the macro configuration; ``fault_macro_layout`` (PC left unconnected between casbias and the core in ``layout/gistral.py``) caught by it.
-     - @FAULT13@
+     - The macro's LVS matches. fault_macro_layout is caught by it (52 nets in the layout against 51, PC split).
    * - T14
      - The plan's CI time was low for the added configurations and rows.
      - medium

@@ -30,73 +30,73 @@ The default code is 16 (TRIM4 high), and a higher code gives more current. The t
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/gistral.toml` of 2026-12-25 (commit @COMMIT@), in which `gistral_core`, `gistral_casbias` and `gistral_startup` are their extracted layouts (capacitance only) under the schematic top level. Each figure is the worst that the run reports over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 70 C, low).
+Every figure below comes from one `signoff run signoff/gistral.toml` of 2026-12-25 (commit 17eeb36), in which `gistral_core`, `gistral_casbias` and `gistral_startup` are their extracted layouts (capacitance only) under the schematic top level. Each figure is the worst that the run reports over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 70 C, low).
 
 | Row | Limit | Value | Corner | Netlist |
 |---|---|---|---|---|
-| function_typical, output mean at code 16 | 242.5 to 257.5 nA | 253.00 nA | tt | extracted leaves |
-| function_corners, smallest output at code 16 | at least 175 nA | 208.23 nA | ss_cold | extracted leaves |
-| trimmed_mean, after one trim at 1.8 V, 27 C | 242.5 to 257.5 nA | 251.97 nA (range 249.16 to 251.97) | ss_cold | extracted leaves |
-| gm_tracking, I·R/T from 0 to 70 C | at most 5% | 0.460% | ff_hot | extracted leaves |
-| gm_tracking_2pct (stretch) | at most 2% | 0.460% | ff_hot | extracted leaves |
-| supply_sensitivity, 1.6 to 1.98 V | at most 2% | 0.076% | ff_hot, 0 C | extracted leaves |
+| function_typical, output mean at code 16 | 242.5 to 257.5 nA | 253.02 nA | tt | extracted leaves |
+| function_corners, smallest output at code 16 | at least 175 nA | 208.24 nA | ss_cold | extracted leaves |
+| trimmed_mean, after one trim at 1.8 V, 27 C | 242.5 to 257.5 nA | 251.98 nA (range 249.18 to 251.98) | ss_cold | extracted leaves |
+| gm_tracking, I·R/T from 0 to 70 C | at most 5% | 0.462% | ff_hot | extracted leaves |
+| gm_tracking_2pct (stretch) | at most 2% | 0.462% | ff_hot | extracted leaves |
+| supply_sensitivity, 1.6 to 1.98 V | at most 2% | 0.075% | ff_hot, 0 C | extracted leaves |
 | compliance, 0 V to VDD − 0.4 V | at most 1% | 0.051% | ff_hot | extracted leaves |
-| matching, 3σ of (IOUT1 − IOUT2)/mean, 50 samples | within ±6% | −2.95% | tt | extracted leaves |
-| startup, t95 after the supply reaches 1.6 V | at most 50 µs | 17.05 µs | ss_cold, 1 µs ramp | extracted leaves |
-| quiescent, supply current less the outputs | at most 2.0 µA | 0.696 µA | tt | extracted leaves |
+| matching, 3σ of (IOUT1 − IOUT2)/mean, 50 samples | within ±6% | −3.31% | tt | extracted leaves |
+| startup, t95 after the supply reaches 1.6 V | at most 50 µs | 11.58 µs | ss_cold, 1 µs ramp | extracted leaves |
+| quiescent, supply current less the outputs | at most 2.0 µA | 0.699 µA | tt | extracted leaves |
 | stability, peak gain of the core loop | at most −3 dB | −9.46 dB | ff_hot | extracted leaves |
-| model_agreement, trimmed current, model against transistors | at most 2% | 0.788% | ff_hot | model and extracted leaves |
+| model_agreement, trimmed current, model against transistors | at most 2% | 0.789% | ff_hot | model and extracted leaves |
 | noise (stretch), 0.1 Hz to 10 kHz, from .noise | under 0.1% of 250 nA | 0.0314% | ff_hot | extracted leaves |
 
 The project adds rows of its own, all met in the same run.
 
 | Row | What it holds | Limit | Value |
 |---|---|---|---|
-| trimmed_mean_mismatch | ten mismatch samples at tt, each trimmed from its tied-output mean | 242.5 to 257.5 nA | 247.61 to 251.62 nA |
-| loop_gain_dc | DC gain of the opened loop, so that a testbench that failed to open it would fail | 0.2 to 0.5 | 0.336 (tt) |
-| startup_from_low | t95 with PG and PC released from 0 V, supply up | at most 50 µs | 12.70 µs (ff_hot) |
-| startup_from_high | t95 with PG and PC released from VDD, supply up | at most 50 µs | 10.55 µs (ff_hot) |
-| startup_mismatch | t95 of 20 fixed-seed mismatch samples at tt, both ramps | at most 50 µs | 8.16 µs (1 µs ramp) |
-| startup_overshoot | largest single output over its final current at power-up, both ramps | at most 4 | 2.63 (ff_hot, 1 µs ramp) |
-| trim_constants | largest change of a fitted model constant from the committed `python/gistral/constants.py` | at most 0.01% | 0.00039% (tt) |
+| trimmed_mean_mismatch | ten mismatch samples at tt, each trimmed from its tied-output mean | 242.5 to 257.5 nA | 247.86 to 251.84 nA |
+| loop_gain_dc | DC gain of the opened loop, so that a testbench that failed to open it would fail | 0.2 to 0.5 | 0.336 (every corner) |
+| startup_from_low | t95 with PG and PC released from 0 V, supply up | at most 50 µs | 15.94 µs (ff_hot) |
+| startup_from_high | t95 with PG and PC released from VDD, supply up | at most 50 µs | 10.71 µs (ff_hot) |
+| startup_mismatch | t95 of 20 fixed-seed mismatch samples at tt, both ramps | at most 50 µs | 12.69 µs (sample 18, 1 µs ramp) |
+| startup_overshoot | largest single output over its final current at power-up, both ramps | at most 4 | 2.90 (tt, 1 µs ramp) |
+| trim_constants | largest change of a fitted model constant from the committed `python/gistral/constants.py` | at most 0.01% | 0.0045% (tt) |
 
-At power-up with a 1 µs ramp the largest output peaks at 393 nA at tt, 353 nA at ss_cold and 859 nA at ff_hot, and the mean output spends 0.69 µs above twice its final current at ff_hot and none at the other corners. With the 1 ms ramp the peak is within 2.2% of the final current.
+At power-up with a 1 µs ramp the largest output peaks at 733 nA at tt, 371 nA at ss_cold and 633 nA at ff_hot, and the mean output spends 0.86 µs above twice its final current at tt and none at the other corners. With the 1 ms ramp the peak is within 9.0% of the final current (ff_hot). In the 20 mismatch samples of startup_mismatch at tt with the 1 µs ramp the largest output peaks at up to 3.38 times its final current, which no row judges.
 
-The crossings of the specification's ranges beyond the three corners (for example ss at 1.6 V, 70 C, resistors low) are run by `make crossings`, outside CI, and their figures are in `doc/crossings.md`. On the extracted core every row that applies at every corner is met at all eight crossings. The largest figures there are a t95 of 17.75 µs (ss, 1.6 V, 70 C, low) and a power-up peak of 3.60 times the final current (ff, 1.98 V, 0 C, high).
+The crossings of the specification's ranges beyond the three corners (for example ss at 1.6 V, 70 C, resistors low) are run by `make crossings`, outside CI, and their figures are in `doc/crossings.md`. In its run of 2026-12-25 on the three extracted leaves every row that applies at every corner is met at all eight crossings. The largest figures there are a t95 of 19.75 µs (ss, 1.6 V, 70 C, low) and power-up peaks of 3.92 and 3.91 times the final current (ff, 1.98 V, 0 C, high and sf, 1.6 V, 0 C, high), under the row's limit of 4 but over the plan's budget of 3.6.
 
 What is not met or not built yet is listed in `signoff/pending`, which CI prints.
 
 ## Schematic against extracted
 
-The schematic figures come from `signoff sim signoff/gistral.toml function trim tracking compliance matching startup startup_states --schematic` of 2026-12-25, with the present circuits. Both trim rows were run before the trim routine got its K_eff correction, so they show the count-ratio routine on either netlist, and their extracted figures come from the sign-off run of commit 86c3e57, not from the Results table. The supply and loop testbenches probe MN1's and MN2's drains by their extracted names, so they no longer run on the schematic, and their schematic figures are those of the first macro's schematic sign-off run of 2026-12-25, whose core blocks are unchanged. The other extracted figures are those of the Results table. A row is explained below when it moved by more than a tenth of its schematic margin to the nearest limit.
+The schematic figures come from `signoff sim signoff/gistral.toml function trim tracking compliance matching startup startup_states --schematic` of 2026-12-25, with the present circuits of the core and casbias and the start-up as it was before it was drawn. Both trim rows were run before the trim routine got its K_eff correction, so they show the count-ratio routine on either netlist, and their extracted figures come from the sign-off run of commit 86c3e57, in which only the core was extracted, not from the Results table. The supply and loop testbenches probe MN1's and MN2's drains by their extracted names, so they no longer run on the schematic, and their schematic figures are those of the first macro's schematic sign-off run of 2026-12-25, whose core blocks are unchanged. The other extracted figures are those of the Results table, with all three leaves extracted. A row is explained below when it moved by more than a tenth of its schematic margin to the nearest limit.
 
 | Row | Schematic | Extracted | Moved | A tenth of the margin |
 |---|---|---|---|---|
-| function_typical | 252.96 nA | 253.00 nA | +0.04 nA | 0.45 nA |
-| function_corners | 208.18 nA | 208.23 nA | +0.05 nA | 3.3 nA |
-| trimmed_mean | 247.33 nA | 247.34 nA | +0.01 nA | 0.48 nA |
-| gm_tracking | 0.447% | 0.460% | +0.013% | 0.46% |
-| supply_sensitivity | 0.071% (first macro) | 0.076% | +0.005% | 0.19% |
+| function_typical | 252.96 nA | 253.02 nA | +0.06 nA | 0.45 nA |
+| function_corners | 208.18 nA | 208.24 nA | +0.06 nA | 3.3 nA |
+| trimmed_mean | 247.33 nA | 247.34 nA (commit 86c3e57) | +0.01 nA | 0.48 nA |
+| gm_tracking | 0.447% | 0.462% | +0.015% | 0.46% |
+| supply_sensitivity | 0.071% (first macro) | 0.075% | +0.004% | 0.19% |
 | compliance | 0.046% | 0.051% | +0.005% | 0.095% |
-| matching, largest magnitude of 3σ | 3.28% | 2.95% | −0.33% | 0.27% |
-| startup | 12.85 µs | 17.05 µs | +4.20 µs | 3.7 µs |
-| quiescent | 0.697 µA | 0.696 µA | −0.001 µA | 0.13 µA |
+| matching, largest magnitude of 3σ | 3.28% | 3.31% | +0.03% | 0.27% |
+| startup | 12.85 µs | 11.58 µs | −1.27 µs | 3.7 µs |
+| quiescent | 0.697 µA | 0.699 µA | +0.002 µA | 0.13 µA |
 | stability | −9.47 dB (first macro) | −9.46 dB | +0.01 dB | 0.65 dB |
-| trimmed_mean_mismatch, lowest sample | 249.23 nA | 247.61 nA | −1.62 nA | 0.67 nA |
+| trimmed_mean_mismatch, lowest sample | 249.23 nA | 247.61 nA (commit 86c3e57) | −1.62 nA | 0.67 nA |
 | loop_gain_dc | 0.336 (first macro) | 0.336 | 0 | 0.014 |
-| startup_from_low | 12.99 µs | 12.70 µs | −0.29 µs | 3.7 µs |
-| startup_from_high | 9.31 µs | 10.55 µs | +1.24 µs | 4.1 µs |
-| startup_mismatch | 7.94 µs | 8.16 µs | +0.22 µs | 4.2 µs |
-| startup_overshoot | 3.10 | 2.63 | −0.47 | 0.09 |
-| model_agreement | 0.772% | 0.788% | +0.016% | 0.12% |
+| startup_from_low | 12.99 µs | 15.94 µs | +2.95 µs | 3.7 µs |
+| startup_from_high | 9.31 µs | 10.71 µs | +1.40 µs | 4.1 µs |
+| startup_mismatch | 7.94 µs | 12.69 µs | +4.75 µs | 4.2 µs |
+| startup_overshoot | 3.10 | 2.90 | −0.20 | 0.09 |
+| model_agreement | 0.772% | 0.789% | +0.017% | 0.12% |
 | noise | 0.03138% | 0.03139% | +0.00001% | 0.0069% |
-| trim_constants | 7.43% (misses) | 0.00039% | −7.43% | none, the schematic misses |
+| trim_constants | 7.43% (misses) | 0.0045% | −7.43% | none, the schematic misses |
 
 The three model rows come from `signoff sim signoff/gistral.toml model --schematic --corner tt,ss_cold,ff_hot` of 2026-12-25, run after the K_eff correction, beside the Results table.
 
-- trim_constants: the committed constants are fitted on the extracted core, so the schematic is held against another netlist's fit. Its supply slope s is 0.158%/V against 0.169%/V at tt (6.7%), and 0.149 against 0.161%/V at ss_cold (7.4%), while K_eff,0 and a move by 0.04% at most and R_unit and R_switch not at all. The row guards the netlist that sign-off simulates, which is the extracted one.
-- matching and trimmed_mean_mismatch: the extracted core has 441 device instances against 40, so the same fixed seeds draw mismatch for other devices, and the samples are other parts. A 3σ taken from 50 samples has a standard error near 10% (1/sqrt(98)), which covers the move of 0.33%. Every trimmed mismatch sample stays within 1% of 250 nA.
-- startup and startup_overshoot: most of the extracted capacitance on PG and PC couples to VDD and to the legs' drains (see Budgets), which holds PG and PC up with the supply during the ramp. The surge is smaller, and at ss_cold the start-up has further to pull them. The same capacitance put from PG (478 fF) and PC (412 fF) to VDD in the schematic moved t95 at ss_cold from 12.85 to 16.08 µs and the peak at ff_hot from 3.10 to 2.85, in `signoff sim signoff/gistral.toml startup --schematic --samples 0 --at ramp=1e-6` runs in a scratch clone, which are not kept. Put to VSS instead, the same capacitance gave 8.01 µs and 3.35, so the direction of the coupling, not its size, sets the move.
+- trim_constants: the constants committed at that run were fitted on the extracted core, so the schematic was held against another netlist's fit. Its supply slope s was 0.158%/V against 0.169%/V fitted on the extracted core at tt (6.7%), and 0.149 against 0.161%/V at ss_cold (7.4%), while K_eff,0 and a moved by 0.04% at most and R_unit and R_switch not at all. The row guards the netlist that sign-off simulates, which is the extracted one.
+- trimmed_mean_mismatch: the extracted core of commit 86c3e57 held 402 device instances against 40 in the schematic, so the same fixed seeds draw mismatch for other devices, and the samples are other parts. Every trimmed mismatch sample stays within 1% of 250 nA, on either netlist.
+- startup, startup_mismatch and startup_overshoot: these rows moved twice. With only the core extracted (sign-off run of commit 0de28ae), the extracted capacitance on PG and PC, most of which couples to VDD and to the legs' drains (see Budgets), held PG and PC up with the supply during the ramp. t95 at ss_cold rose from 12.85 to 17.05 µs and the largest peak fell from 3.10 to 2.63 (ff_hot). The same capacitance put from PG (478 fF) and PC (412 fF) to VDD in the schematic moved t95 at ss_cold from 12.85 to 16.08 µs and the peak at ff_hot from 3.10 to 2.85, in `signoff sim signoff/gistral.toml startup --schematic --samples 0 --at ramp=1e-6` runs in a scratch clone, which are not kept. Put to VSS instead, the same capacitance gave 8.01 µs and 3.35, so the direction of the coupling, not its size, set that move. With the start-up extracted too, t95 at ss_cold fell to 11.58 µs, the largest peak moved to tt at 2.90, and the slowest mismatch sample went from 8.16 to 12.69 µs. The extracted start-up adds the drain junction of its sense node in the VDD well and the wiring of its pulls, which changes when it releases during a fast ramp (design notes, "Power-up peak and the sense node's junction"). No run separated the two causes.
 
 ## Model and trim routine
 
@@ -108,27 +108,27 @@ with R(T, code) = R_unit(T)·(53 + 31 − code) + R_switch and K_eff(I) = K_eff,
 
 | Corner | Code | Transistors | Model | Error |
 |---|---|---|---|---|
-| tt, 1.8 V, 27 C | 15 | 249.163 nA | 249.105 nA | −0.023% |
-| ss_cold, 1.6 V, 0 C | 23 | 232.867 nA | 231.212 nA | −0.711% |
-| ff_hot, 1.98 V, 70 C | 5 | 279.275 nA | 281.474 nA | +0.788% |
+| tt, 1.8 V, 27 C | 15 | 249.184 nA | 249.126 nA | −0.023% |
+| ss_cold, 1.6 V, 0 C | 23 | 232.884 nA | 231.228 nA | −0.711% |
+| ff_hot, 1.98 V, 70 C | 5 | 279.299 nA | 281.502 nA | +0.789% |
 
-The errors come from temperature rather than process. At tt the same model is 0.72% low at 0 C and 0.77% high at 70 C against the extracted core (`make plots`, temperature plot), because it holds K_eff constant while the transistors' I·R/T departs slightly from a constant (row gm_tracking, 0.46% at most).
+The errors come from temperature rather than process. At tt the same model is 0.72% low at 0 C and 0.77% high at 70 C against the extracted leaves (`make plots`, temperature plot), because it holds K_eff constant while the transistors' I·R/T departs slightly from a constant (row gm_tracking, 0.462% at most).
 
-The trim routine's prediction from code 16 to another code scales the count ratio R(16)/R(code) by ln K_eff(I(code))/ln K_eff(I(16)), with K_eff,0 and a taken from the constants that `python/gen_constants.py` fits from model testbench runs at tt, ss_cold and ff_hot and writes to `python/gistral/constants.py` (`make constants`). Only the tt constants enter the routine. At every corner the model testbench also compares the constants that it fits with the committed ones, and the own row trim_constants fails when any has moved by more than 0.01%, so a change of the circuit cannot leave them stale. In the sign-off run the model testbench prints the prediction error at codes 0, 16 and 31 against the mean of the four separate outputs at 27 C and 1.8 V, from the tied mean at code 16, with and without the correction (extracted core).
+The trim routine's prediction from code 16 to another code scales the count ratio R(16)/R(code) by ln K_eff(I(code))/ln K_eff(I(16)), with K_eff,0 and a taken from the constants that `python/gen_constants.py` fits from model testbench runs at tt, ss_cold and ff_hot and writes to `python/gistral/constants.py` (`make constants`). Only the tt constants enter the routine. At every corner the model testbench also compares the constants that it fits with the committed ones, and the own row trim_constants fails when any has moved by more than 0.01%, so a change of the circuit cannot leave them stale. In the sign-off run the model testbench prints the prediction error at codes 0, 16 and 31 against the mean of the four separate outputs at 27 C and 1.8 V, from the tied mean at code 16, with and without the correction (extracted leaves).
 
 | Code | tt, count ratio | tt, corrected | ss_cold, count ratio | ss_cold, corrected | ff_hot, count ratio | ff_hot, corrected |
 |---|---|---|---|---|---|---|
-| 0 | +0.650% | +0.079% | +0.630% | +0.119% | +0.673% | +0.020% |
+| 0 | +0.649% | +0.079% | +0.630% | +0.119% | +0.672% | +0.019% |
 | 16 | 0.000% | 0.000% | 0.000% | 0.000% | 0.000% | 0.000% |
-| 31 | −0.764% | +0.069% | −0.744% | +0.003% | −0.787% | +0.165% |
+| 31 | −0.762% | +0.069% | −0.743% | +0.003% | −0.785% | +0.165% |
 
 At code 16 the prediction is the tied mean itself, which agrees with the separate outputs to 2·10⁻⁶ %. At the chosen code the trim testbench now predicts within 0.026% at every corner, where the count ratio alone was off by 0.52% at ff_hot and 0.31% at ss_cold (sign-off run of commit 86c3e57). The correction also widens the currents that some code can centre, from 189.0 to 318.1 nA at code 16 to 187.8 to 320.3 nA.
 
-The model's output mismatch is (gm/ID)·A_VT/sqrt(W·L) for one leg, with A_VT 5.86 mV·µm, W·L 360 µm² and gm/ID from a run of one leg at its own current, and sqrt(2) times that for a pair of outputs. At tt it gives gm/ID 24.75 and a 3σ pair mismatch of 3.24%, against 2.95% from the matching testbench's 50 samples on the extracted core. The noise estimate holds IOUT1 at its load's DC voltage through a 0 V source read by a current-controlled source and integrates the `.noise` output from 0.1 Hz to 10 kHz with the default SPARSE solver: 71.7 pA rms at tt (0.029% of 250 nA), of whose power 13% comes from the res_high_po network and 32% is flicker noise. With IOUT1 on its load instead the figure is the same to 0.0001%, since the mirror's output resistance keeps the load's noise out of the output current. The model's density S(f) = white + flicker/f^γ is fitted to the held spectrum, which gives 0.598 pA/√Hz white, 9.99 pA/√Hz at 1 Hz and γ = 0.917 at tt, and its integral over the band is 0.24% above the `.noise` total.
+The model's output mismatch is (gm/ID)·A_VT/sqrt(W·L) for one leg, with A_VT 5.86 mV·µm, W·L 360 µm² and gm/ID from a run of one leg at its own current, and sqrt(2) times that for a pair of outputs. At tt it gives gm/ID 24.45 and a 3σ pair mismatch of 3.20%, against 3.31% from the matching testbench's 50 samples on the extracted leaves. The noise estimate holds IOUT1 at its load's DC voltage through a 0 V source read by a current-controlled source and integrates the `.noise` output from 0.1 Hz to 10 kHz with the default SPARSE solver: 71.7 pA rms at tt (0.029% of 250 nA), of whose power 13% comes from the res_high_po network and 32% is flicker noise. With IOUT1 on its load instead the figure is the same to 0.0001%, since the mirror's output resistance keeps the load's noise out of the output current. The model's density S(f) = white + flicker/f^γ is fitted to the held spectrum, which gives 0.598 pA/√Hz white, 9.99 pA/√Hz at 1 Hz and γ = 0.917 at tt, and its integral over the band is 0.24% above the `.noise` total.
 
 On the tester, `gistral-trim IN.csv OUT.csv` (or `python -m gistral.trim IN.csv OUT.csv`) reads the columns `part,current_na`, writes `part,code,predicted_na,inside`, and prints every part outside the window with their count. A garbled file stops it with the line named, exit code 2 and no output file. Its cases are in `tests/cases/trim_cli/`.
 
-`python -m gistral.population` (`make population`) draws 1000 parts with a fixed seed. The kit's ss and ff corners are taken as 3σ of a process spread, MOS and resistor apart, and each part adds the core pair's and core mirror's threshold mismatch, each resistor strip's mismatch and each output leg's. Every part is trimmed from the mean of its four outputs tied together. All 1000 parts land inside 242.5 to 257.5 nA, at 247.66 to 252.23 nA, from 219.44 to 301.10 nA at code 16. The misses file `doc/trim_misses.csv`, generated by the same command, lists none. CI runs the population and checks the committed file against it.
+`python -m gistral.population` (`make population`) draws 1000 parts with a fixed seed. The kit's ss and ff corners are taken as 3σ of a process spread, MOS and resistor apart, and each part adds the core pair's and core mirror's threshold mismatch, each resistor strip's mismatch and each output leg's. Every part is trimmed from the mean of its four outputs tied together. All 1000 parts land inside 242.5 to 257.5 nA, at 247.68 to 252.25 nA, from 219.46 to 301.12 nA at code 16. The misses file `doc/trim_misses.csv`, generated by the same command, lists none. CI runs the population and checks the committed file against it.
 
 ## Planted faults
 
@@ -136,30 +136,31 @@ Each planted fault is a patch under `tests/faults/` that `signoff run` applies t
 
 | Fault | Slip | Caught by | In the sign-off runs of 2026-12-25 |
 |---|---|---|---|
-| fault_circuit | the start-up's replica leg a tenth of its width, in its layout script and netlist together, rebuilt with `make layout` | row startup_from_low | @FAULT_CIRCUIT@ |
+| fault_circuit | the start-up's replica leg a tenth of its width, in its layout script and netlist together, rebuilt with `make layout` | row startup_from_low | no t95 from the low state at tt and ff_hot, where the start-up stays partly on |
 | fault_circuit_model | TRIM2 and TRIM3 crossed between the top level and the core | row model_agreement | 7.42% at ss_cold |
 | fault_trim_routine | the trim routine's K_eff correction turned upside down | `python3 -m pytest -q tests/test_trim.py` | test_correction_matches_the_transistors fails |
-| fault_layout (core configuration) | segment 2 drawn with three strips | LVS | @FAULT_LAYOUT@ |
-| fault_macro_layout (macro configuration) | PC left unconnected between casbias and the core in `layout/gistral.py` | LVS of the macro | @FAULT_MACRO@ |
+| fault_layout (core configuration) | segment 2 drawn with three strips | LVS | segment 2's strip in the layout L 20.4 µm against 27.2 µm in the schematic |
+| fault_macro_layout (macro configuration) | PC left unconnected between casbias and the core in `layout/gistral.py` | LVS of the macro | 52 nets in the layout against 51, with PC split |
 
 ## Budgets
 
 The plan sets a budget for each figure, inside its limit. The figures are from the same run unless a row says otherwise.
 
-| Figure | Limit | Budget | Extracted core |
+| Figure | Limit | Budget | Extracted |
 |---|---|---|---|
 | quiescent at tt | 2.0 µA | 1.0 µA | 0.70 µA |
 | trimmed mean | ±3% | ±2.0% | +0.79% (ss_cold) |
-| constant-gm tracking | 5% | 2% | 0.46% |
-| supply, 1.6 to 1.98 V | 2% | 0.7% | 0.08% |
+| constant-gm tracking | 5% | 2% | 0.462% |
+| supply, 1.6 to 1.98 V | 2% | 0.7% | 0.075% |
 | compliance, to VDD − 0.4 V | 1% | 0.5% | 0.05% |
-| 3σ pair mismatch | 6% | 4.5% | 2.95% |
-| start-up | 50 µs | 20 µs | 17.1 µs (ss_cold, 1 µs ramp), 17.8 µs at the crossing ss, 1.6 V, 70 C, low |
-| start-up residue into any core node | none stated | 0.5 nA | under 0.5 nA (the bench refuses more) |
+| 3σ pair mismatch | 6% | 4.5% | 3.31% |
+| start-up | 50 µs | 20 µs | 11.6 µs (ss_cold, 1 µs ramp), 19.8 µs at the crossing ss, 1.6 V, 70 C, low |
+| power-up peak over the final current | 4 | 3.6 | 2.90 (tt, 1 µs ramp), 3.92 at the crossing ff, 1.98 V, 0 C, high |
+| start-up residue into any core node | none stated | 0.5 nA | under 0.5 nA (the start-up benches require `enable` under 200 mV at the end, where every pull carries under 0.5 nA) |
 | loop gain peak | −3 dB | −9 dB | −9.46 dB |
-| extracted capacitance on PG, PC, NG, NC, RT | none stated | 0.3 pF a net | PG 468 fF, PC 402 fF, NG 129 fF, NC 21 fF, RT 97 fF |
+| extracted capacitance on PG, PC, NG, NC, RT | none stated | 0.3 pF a net | whole macro: PG 540 fF, PC 462 fF, NG with NG2 268 fF, NC 77 fF, RT 103 fF |
 
-PG and PC are over their 0.3 pF budget. The capacitance figures are sums over `build/extracted/gistral_core.spice` as written by `signoff extract signoff/gistral_core.toml gistral_core`. Of PG's 468 fF, 396 fF couples to the sources and drains beside its own gate fingers (VDD and the six leg drains), which is the fringe of 2880 µm of gate width rather than wire, beside the 2160 µm² of gate area that PG drives. The budget was set for the start-up time, which stays at 17.1 µs against its 20 µs budget.
+PG and PC are over their 0.3 pF budget, and the start-up's peak at two crossings is over its budget. The capacitance figures are sums over the extracted netlist of the whole macro that `signoff run signoff/gistral_macro.toml` writes (`build/signoff/gistral_macro/netlists/gistral.spice`). The core alone holds PG 494 fF, PC 415 fF, NG 152 fF, NG2 123 fF, NC 44 fF and RT 101 fF (sums over `build/extracted/gistral_core.spice` from `make extract`), and casbias, the start-up and the top-level wiring add the rest. Of the core's 494 fF on PG, 412 fF couples to the sources and drains beside its own gate fingers (VDD and the six leg drains), which is the fringe of 2880 µm of gate width rather than wire, beside the 2160 µm² of gate area that PG drives. The budget was set for the start-up time, which stays at 11.6 µs at the corners and 19.8 µs at the slowest crossing against its 20 µs budget. The peak budget is missed at the crossings ff, 1.98 V, 0 C, high and sf, 1.6 V, 0 C, high, where the extracted start-up releases while PG is still falling (design notes, "Power-up peak and the sense node's junction"); a retune of the release was not tried.
 
 ## Drawn macro
 
@@ -196,9 +197,21 @@ The views for a chip team are built from the same sources:
 
 `tests/test_views.py` places the symbol in a small schematic, netlists it with xschem and compares the pin order with the subcircuit's ports, and reads the Verilog ports the same way. `tests/test_macro_layout.py` traces every net of the macro's GDS from its labels and fails when a shape of NG, NG2, PG, PC, NC or RT lies within 2 µm of the boundary, when a pin is off the outline, under 0.5 µm or not a port, or when VDD or VSS does not reach two opposite sides. The LEF carries no USE POWER or USE GROUND on VDD and VSS, since Magic writes the pins from GDS labels, so declare them as supply pins in your floorplan.
 
-`signoff run signoff/gistral_core.toml` judges the three leaves on their own: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match for each, and its row core_function (@CORE_FUNCTION@). `signoff run signoff/gistral_macro.toml` judges the assembled macro as one cell: DRC, LVS, the LEF check, `macro_function` at every corner, and the rows below on the whole extracted macro. Its LVS catches `fault_macro_layout`. The test `tests/test_layout.py` counts the strips of the extracted trim network against `python/gistral/network.py`. The extracted core holds 407 devices (168 pfet and 148 nfet fingers, dummies included, 86 res_high_po strips and 5 diodes).
+`signoff run signoff/gistral_core.toml` judges the three leaves on their own: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match for each, and its row core_function (smallest output 208.24 nA at ss_cold against at least 175 nA, on the three extracted leaves; `signoff run signoff/gistral_core.toml` of 2026-12-25). `signoff run signoff/gistral_macro.toml` judges the assembled macro as one cell: DRC, LVS, the LEF check, `macro_function` at every corner, and the rows below on the whole extracted macro. Its LVS catches `fault_macro_layout`. The test `tests/test_layout.py` counts the strips of the extracted trim network against `python/gistral/network.py`. The extracted core holds 407 devices (168 pfet and 148 nfet fingers, dummies included, 86 res_high_po strips and 5 diodes).
 
-@MACRO_TABLE@
+The macro configuration's rows, from `signoff run signoff/gistral_macro.toml` of 2026-12-25 (commit 17eeb36), on the whole macro extracted as one cell (capacitance only), worst over tt, ss_cold and ff_hot:
+
+| Row | What it holds | Limit | Value | Status |
+|---|---|---|---|---|
+| macro_function | smallest output at code 16, each corner's own supply and temperature | at least 175 nA | 208.24 nA (ss_cold) | met |
+| macro_startup | t95 after the supply ramp, 1 µs and 1 ms ramps | at most 50 µs | 11.38 µs (tt, 1 µs ramp) | met |
+| macro_startup_overshoot | largest single output at power-up over its final current | at most 4 | 2.84 (tt, 1 µs ramp) | met |
+| supply_ripple_1k | largest output ripple for 10 mV on VDD at 1 kHz, in percent of 250 nA | at most 0.1% | 0.0126% (ss_cold) | met |
+| supply_ripple_100k (stretch) | the same at 100 kHz | goal 0.5% | 0.945% (ff_hot) | missed, a stretch goal |
+| supply_ripple_1meg (stretch) | the same at 1 MHz | goal 2% | 4.86% (ss_cold) | missed, a stretch goal |
+| output_crosstalk (stretch) | largest move of another output from 1 µs after IOUT1, then IOUT3, steps from 0.6 V to VDD − 0.4 V in 100 ns | goal 1% | 0.179% (ff_hot) | met |
+
+Beside the ripple rows the ripple bench prints V(VDD) − V(PG), 0.17 to 0.22 mV, and V(VDD) − V(PC), 0.56 to 0.77 mV, per 10 mV at 100 kHz and 1 MHz. Beside the crosstalk row the bench prints the move 0.1 µs after the edge (4.32 to 4.69%), the time back within 0.1% (6.76 to 8.13 µs) and the net charge coupled into a victim (0.36 to 0.56 fC). The ripple at high frequency comes through each output's own capacitance to VDD, which no decoupling of PG and PC removes (design review, third review, finding T9). The configuration also runs DRC, LVS and the LEF check on the whole macro, and its area goal records 29,672 µm².
 
 ## Tools
 

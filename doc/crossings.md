@@ -29,21 +29,21 @@ Netlists: schematic. This run is of commit 688325d with the rows startup_from_lo
 
 ## Extracted run of 2026-12-25
 
-Core netlist: extracted. The sign-off command labels the figures schematic. The cascode bias and the start-up are schematic netlists.
+Netlists of the core, the cascode bias and the start-up: extracted. The sign-off command labels the figures configured.
 
 | Row | Limit | Unit | Conditions | ff_1v60_70c_low | ff_1v98_0c_high | fs_1v60_0c_high | fs_1v98_70c_low | sf_1v60_0c_high | ss_1v60_0c_high | ss_1v60_70c_low | ss_1v98_0c_low | Status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| function_typical | at least 242.5, at most 257.5 | nA |  | 325.8 | 201.5 | 204.9 | 331.5 | 204.7 | 208.2 | 336.8 | 279.7 | held at tt only, not judged here |
-| function_corners | at least 175 | nA |  | 325.8 | 201.5 | 204.9 | 331.5 | 204.7 | 208.2 | 336.8 | 279.7 | met on the schematic |
-| trimmed_mean | at least 242.5, at most 257.5 | nA | temp=27 vdd=1.8 | 247.3 | 252.3 | 252.2 | 248.4 | 252 | 252 | 249.3 | 249.3 | met on the schematic |
-| gm_tracking | at most 5 | % |  | 0.4507 | 0.444 | 0.4596 | 0.4803 | 0.4219 | 0.4525 | 0.4679 | 0.4756 | met on the schematic |
-| gm_tracking_2pct | at most 2 | % |  | 0.4507 | 0.444 | 0.4596 | 0.4803 | 0.4219 | 0.4525 | 0.4679 | 0.4756 | met on the schematic (stretch) |
-| supply_sensitivity | at most 2 | % | temp=0 / temp=27 / temp=70 | 0.07568 / 0.06697 / 0.05802 | 0.08294 / 0.07316 / 0.06262 | 0.06926 / 0.06206 / 0.05394 | 0.06469 / 0.05819 / 0.05096 | 0.08344 / 0.07303 / 0.0613 | 0.06908 / 0.06133 / 0.05269 | 0.0642 / 0.05732 / 0.04972 | 0.0642 / 0.05732 / 0.04972 | met on the schematic |
-| compliance | at most 1 | % |  | 0.04194 | 0.06095 | 0.04924 | 0.04915 | 0.04626 | 0.04563 | 0.03838 | 0.05323 | met on the schematic |
-| startup | at most 50 | us | ramp=0.001 / ramp=1e-06 | 0 / 8.603 | 0 / 6.409 | 0 / 7.994 | 0 / 6.1 | 0 / 14.53 | 0 / 17.05 | 0 / 17.75 | 0 / 5.339 | met on the schematic |
-| quiescent | at most 2 | uA |  | 0.8685 | 0.5923 | 0.5575 | 0.9227 | 0.5493 | 0.5592 | 0.8892 | 0.7821 | held at tt only, not judged here |
-| stability | at most -3 | dB |  | -9.454 | -9.47 | -9.458 | -9.449 | -9.468 | -9.459 | -9.448 | -9.442 | met on the schematic |
-| loop_gain_dc | at least 0.2, at most 0.5 |  |  | 0.3359 | 0.3357 | 0.336 | 0.336 | 0.3357 | 0.336 | 0.336 | 0.3365 | met on the schematic |
-| startup_from_low | at most 50 | us |  | 5.229 | 7.506 | 3.188 | 13.5 | 3.688 | 3.329 | 4.461 | 5.592 | met on the schematic |
-| startup_from_high | at most 50 | us |  | 2.867 | 3.004 | 4.512 | 11.99 | 4.997 | 4.917 | 3.449 | 2.373 | met on the schematic |
-| startup_overshoot | at most 4 |  | ramp=0.001 / ramp=1e-06 | 1.017 / 1.101 | 1.021 / 3.597 | 1.018 / 1.604 | 1.005 / 2.055 | 1.031 / 1.752 | 1.022 / 1.697 | 1.005 / 1.114 | 1.022 / 1.563 | met on the schematic |
+| function_typical | at least 242.5, at most 257.5 | nA |  | 325.8 | 201.5 | 204.9 | 331.6 | 204.7 | 208.2 | 336.8 | 279.7 | held at tt only, not judged here |
+| function_corners | at least 175 | nA |  | 325.8 | 201.5 | 204.9 | 331.6 | 204.7 | 208.2 | 336.8 | 279.7 | met |
+| trimmed_mean | at least 242.5, at most 257.5 | nA | temp=27 vdd=1.8 | 250.6 | 248 | 247.9 | 248.4 | 252.1 | 252 | 249.3 | 249.3 | met |
+| gm_tracking | at most 5 | % |  | 0.4526 | 0.4462 | 0.4612 | 0.4813 | 0.4241 | 0.4538 | 0.469 | 0.4766 | met |
+| gm_tracking_2pct | at most 2 | % |  | 0.4526 | 0.4462 | 0.4612 | 0.4813 | 0.4241 | 0.4538 | 0.469 | 0.4766 | met (stretch) |
+| supply_sensitivity | at most 2 | % | temp=0 / temp=27 / temp=70 | 0.07454 / 0.06602 / 0.05733 | 0.08155 / 0.07203 / 0.06181 | 0.06838 / 0.06133 / 0.0534 | 0.06395 / 0.05756 / 0.05049 | 0.08231 / 0.07213 / 0.07238 | 0.06835 / 0.06074 / 0.05227 | 0.06359 / 0.05682 / 0.04936 | 0.06359 / 0.05682 / 0.04936 | met |
+| compliance | at most 1 | % |  | 0.04202 | 0.06098 | 0.04939 | 0.04916 | 0.04622 | 0.04557 | 0.03836 | 0.05321 | met |
+| startup | at most 50 | us | ramp=0.001 / ramp=1e-06 | 0 / 15.19 | 0 / 8.245 | 0 / 8.015 | 0 / 7.54 | 0 / 17.7 | 0 / 11.58 | 0 / 19.75 | 0 / 9.556 | met |
+| quiescent | at most 2 | uA |  | 0.8714 | 0.5944 | 0.5597 | 0.9259 | 0.5508 | 0.5609 | 0.8917 | 0.7844 | held at tt only, not judged here |
+| stability | at most -3 | dB |  | -9.455 | -9.471 | -9.459 | -9.45 | -9.469 | -9.46 | -9.45 | -9.443 | met |
+| loop_gain_dc | at least 0.2, at most 0.5 |  |  | 0.3359 | 0.3357 | 0.336 | 0.336 | 0.3357 | 0.336 | 0.336 | 0.3365 | met |
+| startup_from_low | at most 50 | us |  | 5.234 | 7.417 | 3.207 | 12.9 | 3.723 | 3.359 | 4.469 | 5.578 | met |
+| startup_from_high | at most 50 | us |  | 2.915 | 3.066 | 4.527 | 12.49 | 5.018 | 4.912 | 3.441 | 2.395 | met |
+| startup_overshoot | at most 4 |  | ramp=0.001 / ramp=1e-06 | 1.027 / 2.269 | 1.017 / 3.92 | 1.009 / 1.821 | 1.003 / 1.81 | 1.004 / 3.909 | 1.014 / 1.78 | 1.002 / 2.273 | 1.016 / 2.883 | met |
