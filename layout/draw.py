@@ -2,6 +2,7 @@
 """Gistral drawing helpers."""
 
 import pathlib
+import sys
 
 import klayout.db as db
 
@@ -223,6 +224,26 @@ def write(layout, path):
     path.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(path))
     print(f"layout: wrote {path}")
+
+
+def pins_and_outline(canvas, pins, width, height, draw=False):
+    """Label every pin on its shape (drawing the shape too if asked) and mark the cell's outline."""
+    for net, (layer, x1, y1, x2, y2) in pins.items():
+        if draw:
+            canvas.box(layer, x1, y1, x2, y2)
+        canvas.label(layer, net, (x1 + x2) / 2, (y1 + y2) / 2, x1, y1, x2, y2)
+    canvas.box("boundary", 0.0, 0.0, width, height)
+
+
+def cell_main(name, draw_cell):
+    """Draw one cell with draw_cell(layout) into the GDS named on the command line, and report its size."""
+    path = sys.argv[1] if len(sys.argv) > 1 else f"build/layout/{name}.gds"
+    layout = db.Layout()
+    layout.dbu = 0.001
+    width, height, pins = draw_cell(layout)
+    print(f"layout: {name} is {width:.2f} by {height:.2f} um, {width * height:.0f} um2")
+    write(layout, path)
+    return pins
 
 
 def gate_pads(canvas, bar, span_left, span_right, via):

@@ -5,7 +5,7 @@ import sys
 
 import klayout.db as db
 
-from draw import TAP_W, Canvas, write
+from draw import TAP_W, Canvas, cell_main, pins_and_outline
 from gistral_casbias import gistral_casbias
 from gistral_core import gistral_core
 from gistral_startup import gistral_startup
@@ -146,20 +146,12 @@ def gistral(layout):
         pins[net] = ("met2", width - OUTPUT_PIN_LENGTH, middle - OUTPUT_PIN / 2, width, middle + OUTPUT_PIN / 2)
     for net in ("TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0"):
         pins[net] = core_pins[net]
-    for net, (layer, x1, y1, x2, y2) in pins.items():
-        top.box(layer, x1, y1, x2, y2)
-        top.label(layer, net, (x1 + x2) / 2, (y1 + y2) / 2, x1, y1, x2, y2)
-    top.box("boundary", 0.0, 0.0, width, height)
+    pins_and_outline(top, pins, width, height, draw=True)
     return width, height, pins
 
 
 def main():
-    path = sys.argv[1] if len(sys.argv) > 1 else "build/layout/gistral.gds"
-    layout = db.Layout()
-    layout.dbu = 0.001
-    width, height, _ = gistral(layout)
-    print(f"layout: gistral is {width:.2f} by {height:.2f} um, {width * height:.0f} um2")
-    write(layout, path)
+    cell_main("gistral", gistral)
 
 
 if __name__ == "__main__":

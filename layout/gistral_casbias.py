@@ -1,12 +1,8 @@
 #!/usr/bin/env python3
 """Gistral cascode bias layout."""
 
-import sys
-
-import klayout.db as db
-
-from draw import (BAR_GAP, DIFF_BEYOND_GATE, NWELL_MARGIN, TAP_W, Canvas, gate_pads, mos, snap, strip, tap_ring,
-                  write)
+from draw import (BAR_GAP, DIFF_BEYOND_GATE, NWELL_MARGIN, TAP_W, Canvas, cell_main, gate_pads, mos, pins_and_outline,
+                  snap, strip, tap_ring)
 
 EDGE = 0.3              # rings and inner metal keep this far inside the outline
 RING_GAP = 0.8          # ring to the first diffusion
@@ -169,22 +165,14 @@ def gistral_casbias(canvas):
         pins[net] = ("met2", 0.0, y, EDGE + TAP_W, y + 1.0)
 
     # Label the ports
-    for net, (layer, x1, y1, x2, y2) in pins.items():
-        canvas.label(layer, net, (x1 + x2) / 2, (y1 + y2) / 2, x1, y1, x2, y2)
-    canvas.box("boundary", 0.0, 0.0, width, height)
+    pins_and_outline(canvas, pins, width, height)
     return width, height, pins
 
 
 def main():
-    path = sys.argv[1] if len(sys.argv) > 1 else "build/layout/gistral_casbias.gds"
-    layout = db.Layout()
-    layout.dbu = 0.001
-    canvas = Canvas(layout, "gistral_casbias")
-    width, height, pins = gistral_casbias(canvas)
-    print(f"layout: gistral_casbias is {width:.2f} by {height:.2f} um, {width * height:.0f} um2")
+    pins = cell_main("gistral_casbias", lambda layout: gistral_casbias(Canvas(layout, "gistral_casbias")))
     for net, (layer, x1, y1, x2, y2) in pins.items():
         print(f"layout: pin {net} on {layer} at ({x1:.3f}, {y1:.3f}) to ({x2:.3f}, {y2:.3f})")
-    write(layout, path)
 
 
 if __name__ == "__main__":

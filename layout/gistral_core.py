@@ -5,11 +5,9 @@ import collections
 import pathlib
 import sys
 
-import klayout.db as db
-
 from draw import (BAR_GAP, DIFF_BEYOND_GATE, GRID, HEAD, IMPLANT_MARGIN, NWELL_MARGIN, TAP_W,  # noqa: E402
-                  VIA, Canvas, gate_pads, mos, resistor, resistor_markers, snap, strip, tap_column, tap_ring,
-                  write)
+                  VIA, Canvas, cell_main, gate_pads, mos, pins_and_outline, resistor, resistor_markers, snap, strip,
+                  tap_column, tap_ring)
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "python"))
 from gistral.network import (DIODE_SIDE_UM, FIXED_UNITS, SEGMENT_UNITS, SWITCH_LENGTH_UM,  # noqa: E402
@@ -554,21 +552,13 @@ def gistral_core(canvas):
         pins[net] = pmos[net]
     for net in ("TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0", "VSS"):
         pins[net] = trim[net]
-    for net, (layer, x1, y1, x2, y2) in pins.items():
-        canvas.label(layer, net, (x1 + x2) / 2, (y1 + y2) / 2, x1, y1, x2, y2)
-    canvas.box("boundary", 0.0, 0.0, width, height)
+    pins_and_outline(canvas, pins, width, height)
     return width, height, {**pins, "channel": track, "risers": pmos["risers"], "pmos_bbox": pmos["bbox"],
                            "trim_bbox": trim["bbox"], "nmos_bbox": nmos["bbox"]}
 
 
 def main():
-    path = sys.argv[1] if len(sys.argv) > 1 else "build/layout/gistral_core.gds"
-    layout = db.Layout()
-    layout.dbu = 0.001
-    canvas = Canvas(layout, "gistral_core")
-    width, height, _ = gistral_core(canvas)
-    print(f"layout: gistral_core is {width:.2f} by {height:.2f} um, {width * height:.0f} um2")
-    write(layout, path)
+    cell_main("gistral_core", lambda layout: gistral_core(Canvas(layout, "gistral_core")))
 
 
 if __name__ == "__main__":

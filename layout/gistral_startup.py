@@ -1,12 +1,8 @@
 #!/usr/bin/env python3
 """Gistral start-up layout."""
 
-import sys
-
-import klayout.db as db
-
-from draw import (CONTACT, DIFF_BEYOND_GATE, IMPLANT_MARGIN, NWELL_MARGIN, TAP_W, Canvas, gate_pads, mos, snap, strip,
-                  tap_ring, write)
+from draw import (CONTACT, DIFF_BEYOND_GATE, IMPLANT_MARGIN, NWELL_MARGIN, TAP_W, Canvas, cell_main, gate_pads, mos,
+                  pins_and_outline, snap, strip, tap_ring)
 
 # Replica leg, oriented like the mirror's units
 # Narrow pfet fingers carry more current for their width (W 6 about 27% more than the unit's W 40 in weak
@@ -256,20 +252,12 @@ def gistral_startup(canvas):
     canvas.via1(vdd_x - 0.2, ntap_bottom, vdd_x + 0.2, ntap_bottom + TAP_W)
 
     # Label the pins and mark the outline
-    for net, (layer, x1, y1, x2, y2) in pins.items():
-        canvas.label(layer, net, (x1 + x2) / 2, (y1 + y2) / 2, x1, y1, x2, y2)
-    canvas.box("boundary", 0.0, 0.0, width, height)
+    pins_and_outline(canvas, pins, width, height)
     return width, height, pins
 
 
 def main():
-    path = sys.argv[1] if len(sys.argv) > 1 else "build/layout/gistral_startup.gds"
-    layout = db.Layout()
-    layout.dbu = 0.001
-    canvas = Canvas(layout, "gistral_startup")
-    width, height, _ = gistral_startup(canvas)
-    print(f"layout: gistral_startup is {width:.2f} by {height:.2f} um, {width * height:.0f} um2")
-    write(layout, path)
+    cell_main("gistral_startup", lambda layout: gistral_startup(Canvas(layout, "gistral_startup")))
 
 
 if __name__ == "__main__":
