@@ -197,7 +197,7 @@ The third review measured the landed macro (core extracted, casbias and start-up
      - low
      - Casbias sits in the corner left of the PMOS rows and the start-up in the strip above the trim array, both inside the core's outline.
      - Goal ``gistral.area_um2`` of the macro configuration.
-     - 29,672 µm² (174.17 by 170.36 µm), 749 µm² over the core's earlier 28,923 µm², since the PMOS rows grew by 4.3 µm for the shield tracks. Casbias (1,221.9 µm²) and the start-up (2,299.1 µm²) sit inside the core's outline.
+     - 29,672 µm² (174.17 by 170.36 µm), 749 µm² over the core's earlier 28,923 µm², since the PMOS rows grew by 4.3 µm for the shield tracks. Casbias (1,221.9 µm²) and the start-up (2,299.1 µm²) sit inside the core's outline. The target of at most 28,923 µm² is missed by 749 µm², and ``signoff/pending`` lists it.
    * - T6
      - Each trim pin drove 6 µm² of switch gate through metal alone, and the sign-off runs no antenna rules.
      - low
@@ -251,7 +251,7 @@ The third review measured the landed macro (core extracted, casbias and start-up
      - medium
      - The macro configuration runs only the rows that its wiring can move, and the rest stay on the leaf configuration.
      - ``.ci/run`` on a clean clone with an empty HOME.
-     - @CI@
+     - Green in 9 min 25 s on 8 cores (clean clone of commit 2eef8b8, empty HOME, 2026-12-25), against 30 minutes: the three configurations end SIGNOFF PASS and the 116 pytest tests pass.
    * - T15
      - The sink does not fit in the area that this step leaves.
      - medium
