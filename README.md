@@ -190,12 +190,12 @@ The views for a chip team are built from the same sources:
 | View | File | Built by |
 |---|---|---|
 | GDS | `build/layout/gistral.gds` | `make layout` |
-| LEF abstract | `build/layout/gistral.lef` | `make lef`: Magic reads the GDS and writes pins from the top cell's labels and one obstruction a layer over the rest |
+| LEF abstract | `build/layout/gistral.lef` | `make lef`: Magic reads the GDS, gives each pin of the top cell's labels its direction and use, and writes the pins and one obstruction a layer over the rest |
 | Verilog blackbox | `cells/gistral.v` | written by hand, ports in the subcircuit's order |
 | xschem symbol | `cells/gistral.sym` | written by hand, pins in the subcircuit's order |
 | SPICE | `cells/gistral.spice` | written by hand, the three leaves joined by instances |
 
-`tests/test_views.py` places the symbol in a small schematic, netlists it with xschem and compares the pin order with the subcircuit's ports, and reads the Verilog ports the same way. `tests/test_macro_layout.py` traces every net of the macro's GDS from its labels and fails when a shape of NG, NG2, PG, PC, NC or RT lies within 2 µm of the boundary, when a pin is off the outline, under 0.5 µm or not a port, or when VDD or VSS does not reach two opposite sides. The LEF carries no USE POWER or USE GROUND on VDD and VSS, since Magic writes the pins from GDS labels, so declare them as supply pins in your floorplan.
+`tests/test_views.py` places the symbol in a small schematic, netlists it with xschem and compares the pin order with the subcircuit's ports, and reads the Verilog ports the same way. `tests/test_macro_layout.py` traces every net of the macro's GDS from its labels and fails when a shape of NG, NG2, PG, PC, NC or RT lies within 2 µm of the boundary, when a pin is off the outline, under 0.5 µm or not a port, or when VDD or VSS does not reach two opposite sides. The LEF gives every pin its direction and use: VDD and VSS are INOUT with USE POWER and USE GROUND, the outputs OUTPUT with USE ANALOG and the trim pins INPUT with USE SIGNAL, set by `layout/gistral_lef.tcl` before Magic writes the file, which stops when a pin has no label in the GDS.
 
 `signoff run signoff/gistral_core.toml` judges the three leaves on their own: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match for each, and its row core_function (smallest output 208.24 nA at ss_cold against at least 175 nA, on the three extracted leaves; `signoff run signoff/gistral_core.toml` of 2026-12-25). `signoff run signoff/gistral_macro.toml` judges the assembled macro as one cell: DRC, LVS, the LEF check, `macro_function` at every corner, and the rows below on the whole extracted macro. Its LVS catches `fault_macro_layout`. The test `tests/test_layout.py` counts the strips of the extracted trim network against `python/gistral/network.py`. The extracted core holds 407 devices (168 pfet and 148 nfet fingers, dummies included, 86 res_high_po strips and 5 diodes).
 

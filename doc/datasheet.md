@@ -129,7 +129,7 @@ When one output steps from 0.6 V to VDD − 0.4 V in 100 ns with the others held
 
 ## Placement
 
-The macro is one hard block of 174.17 by 170.36 µm (29,672 µm², LVS figure `gistral.area_um2`). `make lef` writes its LEF abstract with Magic from the GDS, which `signoff` checks. Metal 1 and 2 inside the outline are obstructed, and metal 3 is obstructed except for the supply straps, so route over the macro on metal 4 and above. Every pin lies on the outline:
+The macro is one hard block of 174.17 by 170.36 µm (29,672 µm², figure `gistral.area_um2` of the macro sign-off run). `make lef` writes its LEF abstract with Magic from the GDS, which `signoff` checks. In it VDD and VSS carry USE POWER and USE GROUND, the outputs DIRECTION OUTPUT and USE ANALOG, and the trim pins DIRECTION INPUT. Metal 1 and 2 inside the outline are obstructed, and metal 3 is obstructed except for the supply straps, so route over the macro on metal 4 and above. Every pin lies on the outline:
 
 | Pin | Edge | Layer | Position (µm) | Width (µm) |
 |---|---|---|---|---|

@@ -134,3 +134,7 @@ The startup testbenches read the drain currents of the start-up's pulls (`@m.xdu
 ## Model constants after the leaves were drawn
 
 With casbias and the start-up extracted, the row trim_constants missed by 0.96 to 1.43% (sign-off run of 2026-12-25 before the refit): the supply slope s fell from 0.169 to 0.167%/V at tt and K_eff,0 rose by 0.015 to 0.026%. `make constants` refitted them. Its generator had stopped on the missed row, since `signoff sim` exits non-zero when a row misses, and it now accepts a miss of trim_constants alone, which is why it runs. The population is unchanged: all 1000 parts land inside the window.
+
+## LEF pins without direction or use
+
+The first LEF of the macro gave no DIRECTION or USE for any pin, so a floorplan would take VDD and VSS as signals. Magic writes both from its port attributes, which labels read from GDS do not carry. `layout/gistral_lef.tcl` now sets each port's class and use before `lef write` (VDD and VSS INOUT with USE POWER and USE GROUND, the outputs OUTPUT and ANALOG, the trim pins INPUT and SIGNAL), and stops when a pin has no label (`make lef` and `signoff run signoff/gistral_macro.toml --only lef` of 2026-12-25, LEF check passed).
