@@ -96,6 +96,11 @@ class Finger:
         self.gates = gates      # (x1, x2) of every gate
 
 
+def mos_span(length, fingers=1):
+    """Width of a fingered MOS's diffusion: each finger's gate and one contacted strip, plus the last strip."""
+    return fingers * (length + DIFF_BEYOND_GATE) + DIFF_BEYOND_GATE
+
+
 def mos(canvas, kind, x0, y0, width, length, fingers, bar="bottom", overhang=0.8):
     """A multi-finger MOS with vertical gates joined by a poly bar above or below the diffusion.
 
@@ -106,7 +111,7 @@ def mos(canvas, kind, x0, y0, width, length, fingers, bar="bottom", overhang=0.8
     bar's extent.
     """
     pitch = length + DIFF_BEYOND_GATE
-    span = fingers * pitch + DIFF_BEYOND_GATE
+    span = mos_span(length, fingers)
     canvas.box("diff", x0, y0, x0 + span, y0 + width)
     implant = "nsdm" if kind == "n" else "psdm"
     canvas.box(implant, x0 - IMPLANT_MARGIN, y0 - IMPLANT_MARGIN, x0 + span + IMPLANT_MARGIN,
@@ -224,6 +229,12 @@ def write(layout, path):
     path.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(path))
     print(f"layout: wrote {path}")
+
+
+def require(condition, message):
+    """Stop the drawing when a placement rule of the script fails, also under python -O."""
+    if not condition:
+        sys.exit(f"layout: {message}")
 
 
 def pins_and_outline(canvas, pins, width, height, draw=False):

@@ -5,7 +5,7 @@ import sys
 
 import klayout.db as db
 
-from draw import TAP_W, Canvas, cell_main, pins_and_outline
+from draw import TAP_W, Canvas, cell_main, pins_and_outline, require
 from gistral_casbias import gistral_casbias
 from gistral_core import gistral_core
 from gistral_startup import gistral_startup
@@ -58,13 +58,13 @@ def gistral(layout):
 
     # Keep the leaves in their free areas
     pmos_left = core_pins["pmos_bbox"][0]
-    assert CASBIAS_ORIGIN[0] + casbias_w <= risers["PC"][0] - 0.6, "casbias reaches the PC riser"
-    assert CASBIAS_ORIGIN[1] >= track["PC"] + TAP_W + 0.9, "casbias reaches the channel"
-    assert CASBIAS_ORIGIN[1] + casbias_h <= top_strap - 1.0, "casbias reaches the VDD strap"
-    assert STARTUP_ORIGIN[1] >= core_pins["trim_bbox"][3] + 0.4, "start-up reaches the trim array"
-    assert STARTUP_ORIGIN[1] + startup_h <= track["RT"] - 0.8, "start-up reaches the channel"
-    assert STARTUP_ORIGIN[0] + startup_w <= core_pins["nmos_bbox"][0] - 1.0, "start-up reaches the NMOS array"
-    assert pmos_left > risers["NG"][1], "risers must lie left of the PMOS rows"
+    require(CASBIAS_ORIGIN[0] + casbias_w <= risers["PC"][0] - 0.6, "casbias reaches the PC riser")
+    require(CASBIAS_ORIGIN[1] >= track["PC"] + TAP_W + 0.9, "casbias reaches the channel")
+    require(CASBIAS_ORIGIN[1] + casbias_h <= top_strap - 1.0, "casbias reaches the VDD strap")
+    require(STARTUP_ORIGIN[1] >= core_pins["trim_bbox"][3] + 0.4, "start-up reaches the trim array")
+    require(STARTUP_ORIGIN[1] + startup_h <= track["RT"] - 0.8, "start-up reaches the channel")
+    require(STARTUP_ORIGIN[0] + startup_w <= core_pins["nmos_bbox"][0] - 1.0, "start-up reaches the NMOS array")
+    require(pmos_left > risers["NG"][1], "risers must lie left of the PMOS rows")
 
     # Drop casbias's NG and NC, and lift the start-up's NG, PG and PC, on met3 to their channel tracks
     drops = []
@@ -88,9 +88,9 @@ def gistral(layout):
     drops.append(("NG", join_x1, join_x1 + 0.5, (track["NG2"], track["NG"] + 0.4)))
 
     # Stretch a bias track wherever a drop lands beyond its ends
+    ends = {"PC": risers["PC"][1]}
     for net, x1, x2, _ in drops:
-        _, left, y1, _, _ = core_pins[net]
-        ends = {"PC": risers["PC"][1]}
+        _, left, _, _, _ = core_pins[net]
         if x1 < left:
             top.box("met2", x1, track[net], left + 0.5, track[net] + 0.4)
         if net in ends and x2 > ends[net]:

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Gistral cascode bias layout."""
 
-from draw import (BAR_GAP, DIFF_BEYOND_GATE, NWELL_MARGIN, TAP_W, Canvas, cell_main, gate_pads, mos, pins_and_outline,
-                  snap, strip, tap_ring)
+from draw import (BAR_GAP, NWELL_MARGIN, TAP_W, Canvas, cell_main, gate_pads, mos, mos_span,
+                  pins_and_outline, require, snap, strip, tap_ring)
 
 EDGE = 0.3              # rings and inner metal keep this far inside the outline
 RING_GAP = 0.8          # ring to the first diffusion
@@ -25,10 +25,6 @@ XNNB_W, XNNB_L = 0.5, 16.0
 XPPT_W, XPPT_L = 0.5, 3.0
 
 
-def span(length, fingers=1):
-    return fingers * (length + DIFF_BEYOND_GATE) + DIFF_BEYOND_GATE
-
-
 def row(canvas, kind, devices, x0, y, rail):
     """A row of devices from x0, with every dummy tied to the rail at height rail. Returns the other devices."""
     placed = {}
@@ -37,15 +33,15 @@ def row(canvas, kind, devices, x0, y, rail):
         fingers = FINGERS.get(name, 1)
         if name == "dummy":
             finger, bar = mos(canvas, kind, x, y, width, length, 1, side, DUMMY_OVERHANG)
-            gate_pads(canvas, bar, x, x + span(length), False)
+            gate_pads(canvas, bar, x, x + mos_span(length), False)
             canvas.box("met1", bar[0] - 0.03, bar[1], bar[2] + 0.03, bar[3])
             for centre in finger.strips:
                 strip(canvas, centre, min(bar[1], rail, y + width / 2), max(bar[3], rail, y + width / 2))
         else:
             finger, bar = mos(canvas, kind, x, y, width, length, fingers, side, OVERHANG)
-            gate_pads(canvas, bar, x, x + span(length, fingers), True)
+            gate_pads(canvas, bar, x, x + mos_span(length, fingers), True)
             placed[name] = (finger, bar)
-        x += span(length, fingers) + DEVICE_GAP
+        x += mos_span(length, fingers) + DEVICE_GAP
     return placed
 
 
@@ -59,9 +55,9 @@ def gistral_casbias(canvas):
     """NMOS devices in a substrate ring at the bottom, the PMOS devices in their well above."""
     ring_inner = EDGE + TAP_W
     first = ring_inner + RING_GAP
-    pmos_right = first + sum(span(length, FINGERS.get(name, 1)) for name, _, length, _ in PMOS_ROW) \
+    pmos_right = first + sum(mos_span(length, FINGERS.get(name, 1)) for name, _, length, _ in PMOS_ROW) \
         + DEVICE_GAP * (len(PMOS_ROW) - 1)
-    xnnb_right = first + span(XNNB_L) + OVERHANG
+    xnnb_right = first + mos_span(XNNB_L) + OVERHANG
     width = snap(max(pmos_right + RING_GAP, xnnb_right + CLEAR) + TAP_W + EDGE)
 
     # Set the heights, bottom up
@@ -85,7 +81,7 @@ def gistral_casbias(canvas):
     # NMOS row, xnnb above it
     nmos = row(canvas, "n", NMOS_ROW, first, nmos_y, EDGE + TAP_W / 2)
     xnnb, xnnb_bar = mos(canvas, "n", first, xnnb_y, XNNB_W, XNNB_L, 1, "top", OVERHANG)
-    gate_pads(canvas, xnnb_bar, first, first + span(XNNB_L), True)
+    gate_pads(canvas, xnnb_bar, first, first + mos_span(XNNB_L), True)
     canvas.box("met2", xnnb_bar[0], xnnb_bar[1], xnnb_bar[2], xnnb_bar[3])
     strip(canvas, xnnb.strips[1], xnnb_y + XNNB_W / 2, substrate_top - TAP_W / 2)
 
@@ -142,11 +138,11 @@ def gistral_casbias(canvas):
     # xppt under xppc, drain up to px, source down to the ring
     xppt_x = pc_x - RISER / 2 + OVERHANG
     xppt, xppt_bar = mos(canvas, "p", xppt_x, xppt_y, XPPT_W, XPPT_L, 1, "bottom", OVERHANG)
-    gate_pads(canvas, xppt_bar, xppt_x, xppt_x + span(XPPT_L), True)
+    gate_pads(canvas, xppt_bar, xppt_x, xppt_x + mos_span(XPPT_L), True)
     canvas.box("met2", pc_x - RISER / 2, xppt_bar[1], xppt_bar[2], xppt_bar[3])
     strip(canvas, xppt.strips[0], well_ring + TAP_W / 2, xppt_y + XPPT_W / 2)
     strip(canvas, xppt.strips[1], xppt_y + XPPT_W / 2, trunk_top)
-    assert xppc.strips[0] < xppt.strips[1] < xppc.strips[-2], "xppt's drain must land on px"
+    require(xppc.strips[0] < xppt.strips[1] < xppc.strips[-2], "xppt's drain must land on px")
 
     # Risers for PC and NC, with a via2 at every level they join
     xnnc_bar = nmos["xnnc"][1]

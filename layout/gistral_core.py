@@ -6,8 +6,8 @@ import pathlib
 import sys
 
 from draw import (BAR_GAP, DIFF_BEYOND_GATE, GRID, HEAD, IMPLANT_MARGIN, NWELL_MARGIN, TAP_W,  # noqa: E402
-                  VIA, Canvas, cell_main, gate_pads, mos, pins_and_outline, resistor, resistor_markers, snap, strip,
-                  tap_column, tap_ring)
+                  VIA, Canvas, cell_main, gate_pads, mos, mos_span, pins_and_outline, require, resistor,
+                  resistor_markers, snap, strip, tap_column, tap_ring)
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "python"))
 from gistral.network import (DIODE_SIDE_UM, FIXED_UNITS, SEGMENT_UNITS, SWITCH_LENGTH_UM,  # noqa: E402
@@ -39,8 +39,8 @@ LEG_OUTPUT = {"1": "IOUT1", "2": "IOUT2", "3": "IOUT3", "4": "IOUT4", "A": "NG",
 
 def pmos_rows(canvas, x0, y0):
     """Unit row and cascode row of the six PMOS legs, in one n-well with a tap ring."""
-    unit_span = PMOS_FINGERS * (UNIT_L + DIFF_BEYOND_GATE) + DIFF_BEYOND_GATE
-    cascode_span = PMOS_FINGERS * (CASCODE_L + DIFF_BEYOND_GATE) + DIFF_BEYOND_GATE
+    unit_span = mos_span(UNIT_L, PMOS_FINGERS)
+    cascode_span = mos_span(CASCODE_L, PMOS_FINGERS)
     columns = len(PMOS_ORDER)
     left = x0 + 3.0
     right = left + columns * PMOS_PITCH
@@ -213,7 +213,7 @@ def nmos_array(canvas, x0, y0):
 
     def placement(column, length):
         """Left edge of a unit's diffusion and its gate bar's left and right overhangs."""
-        span = NMOS_FINGERS * (length + DIFF_BEYOND_GATE) + DIFF_BEYOND_GATE
+        span = mos_span(length, NMOS_FINGERS)
         if column == len(NMOS_PITCHES) - 1:
             return edges[column] + CASCODE_MARGIN, (CASCODE_MARGIN - 0.15, 0.0), span
         margin = (edges[column + 1] - edges[column] - span) / 2
@@ -222,7 +222,8 @@ def nmos_array(canvas, x0, y0):
     # Draw the trunks, stopping the last column's drains at its last drain strip and sources at its last strip
     cascode_x, _, cascode_span = placement(len(NMOS_PITCHES) - 1, 1.0)
     last_strip = cascode_x + cascode_span - DIFF_BEYOND_GATE / 2
-    cascode_end = {"NG": last_strip - (1.0 + DIFF_BEYOND_GATE) + 0.2, "PG": last_strip - (1.0 + DIFF_BEYOND_GATE) + 0.2}
+    last_drain = last_strip - (1.0 + DIFF_BEYOND_GATE)
+    cascode_end = {"NG": last_drain + 0.2, "PG": last_drain + 0.2}
     landings = []
     for channel, slot, net, first, last in NMOS_TRACKS:
         y = track_y(channel, net)
@@ -310,7 +311,7 @@ SWITCH_FINGERS = 8
 SWITCH_W = SWITCH_WIDTH_UM / SWITCH_FINGERS
 SWITCH_L = SWITCH_LENGTH_UM
 SWITCH_OVERHANG = 0.7
-SWITCH_SPAN = SWITCH_FINGERS * (SWITCH_L + DIFF_BEYOND_GATE) + DIFF_BEYOND_GATE
+SWITCH_SPAN = mos_span(SWITCH_L, SWITCH_FINGERS)
 EDGE = 0.2
 FIRST_STRIP = 1.75
 DIODE_SIDE = DIODE_SIDE_UM
@@ -509,7 +510,7 @@ def gistral_core(canvas):
     track = dict(zip(CHANNEL_TRACKS, channel))
     pmos_y = snap(channel[-1] + TRUNK + 1.5 - 0.42)
     pmos = pmos_rows(canvas, snap(width - 141.0), pmos_y)
-    assert abs(pmos["bbox"][2] - width) < GRID, "PMOS rows must end at the macro edge"
+    require(abs(pmos["bbox"][2] - width) < GRID, "PMOS rows must end at the macro edge")
     height = pmos["bbox"][3]
     pins = {}
 

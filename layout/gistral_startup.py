@@ -2,7 +2,7 @@
 """Gistral start-up layout."""
 
 from draw import (CONTACT, DIFF_BEYOND_GATE, IMPLANT_MARGIN, NWELL_MARGIN, TAP_W, Canvas, cell_main, gate_pads, mos,
-                  pins_and_outline, snap, strip, tap_ring)
+                  mos_span, pins_and_outline, snap, strip, tap_ring)
 
 # Replica leg, oriented like the mirror's units
 # Narrow pfet fingers carry more current for their width (W 6 about 27% more than the unit's W 40 in weak
@@ -38,10 +38,6 @@ TRACK = 0.8
 PIN = 0.5
 
 
-def finger_span(fingers, length):
-    return fingers * (length + DIFF_BEYOND_GATE) + DIFF_BEYOND_GATE
-
-
 def stack(canvas, x, y):
     """Via1 and via2 on one 0.4 um square, from a met1 strip to a met3 riser."""
     canvas.via1(x - 0.13, y, x + 0.13, y + TRUNK)
@@ -72,7 +68,7 @@ def gistral_startup(canvas):
     """NMOS row in a p-tap ring at the bottom, the PMOS in one n-well above it."""
     pins = {}
     pullup_x = RING_X + TAP_W + 0.45 + 0.7
-    pullup_span = finger_span(max(PULLUP_ROWS), PULLUP_L)
+    pullup_span = mos_span(PULLUP_L, max(PULLUP_ROWS))
     width = snap(pullup_x + pullup_span + 0.7 + 0.45 + TAP_W + RING_X)
     enable_x = pullup_x + DIFF_BEYOND_GATE / 2
 
@@ -89,7 +85,7 @@ def gistral_startup(canvas):
     pull_bars = []
     for _, pull_w, pull_l, left_net, right_net in PULLS:
         finger, bar = mos(canvas, "n", x, nmos_y, pull_w, pull_l, 1, "bottom", 0.6)
-        gate_vias(canvas, bar, x, x + finger_span(1, pull_l))
+        gate_vias(canvas, bar, x, x + mos_span(pull_l))
         pull_bars.append(bar)
         for strip_x, net in zip(finger.strips, (left_net, right_net)):
             if net == "VSS":
@@ -97,7 +93,7 @@ def gistral_startup(canvas):
             else:
                 strip(canvas, strip_x, nmos_y + 0.1, sense_y + TRUNK)
                 landings[net] = strip_x
-        x += finger_span(1, pull_l) + PULL_GAP
+        x += mos_span(pull_l) + PULL_GAP
     _, bar_y1, _, bar_y2 = pull_bars[0]
     canvas.box("met2", pull_bars[0][0], bar_y1, pull_bars[-1][2], bar_y2)
     canvas.box("npc", pull_bars[0][0] - 0.1, bar_y1 - 0.1, pull_bars[-1][2] + 0.1, bar_y2 + 0.1)
@@ -108,7 +104,7 @@ def gistral_startup(canvas):
     row_x1 = x
     bars = []
     for number, (kind, fingers) in enumerate(segments):
-        span = finger_span(fingers, SENSE_L)
+        span = mos_span(SENSE_L, fingers)
         if kind == "dummy":
             # Tie a dummy's gate, source and drain to VSS, so that LVS drops it
             finger, bar = mos(canvas, "n", x, nmos_y, SENSE_W, SENSE_L, 1, "top", 0.2)
@@ -166,7 +162,7 @@ def gistral_startup(canvas):
     ends = []
     for y, count in zip(rows, PULLUP_ROWS):
         finger, bar = mos(canvas, "p", pullup_x, y, PULLUP_W, PULLUP_L, count, "bottom", 0.7)
-        gate_vias(canvas, bar, pullup_x, pullup_x + finger_span(count, PULLUP_L))
+        gate_vias(canvas, bar, pullup_x, pullup_x + mos_span(PULLUP_L, count))
         for strip_x in finger.strips:
             strip(canvas, strip_x, y, y + 0.45)
         ends.append((finger.strips[0], finger.strips[-1]))
@@ -184,7 +180,7 @@ def gistral_startup(canvas):
     # Draw the enable capacitor, its gate on the enable riser
     cap_x = enable_x + 0.5
     finger, bar = mos(canvas, "p", cap_x, band_y, CAP_W, CAP_L, CAP_FINGERS, "bottom", 0.8)
-    gate_vias(canvas, bar, cap_x, cap_x + finger_span(CAP_FINGERS, CAP_L))
+    gate_vias(canvas, bar, cap_x, cap_x + mos_span(CAP_L, CAP_FINGERS))
     canvas.box("met2", enable_x - 0.2, bar[1] - 0.45, enable_x + 0.2, bar[3])
     canvas.via2(enable_x - 0.2, bar[1] - 0.45, enable_x + 0.2, bar[1] - 0.05)
     for strip_x in finger.strips:
@@ -195,8 +191,8 @@ def gistral_startup(canvas):
     # The cascode's drains are its outer strips, so that sense keeps the junction to the VDD well that the netlist
     # gives it (ad 6.96, pd 48.58). That junction lifts sense during a fast ramp. With a drain strip shared
     # between two fingers, the power-up peak at ff, 0 C, 1.98 V, res high was 5.2 times the final current.
-    unit_span = finger_span(REPLICA_FINGERS, UNIT_L)
-    cascode_span = finger_span(REPLICA_FINGERS, CASCODE_L)
+    unit_span = mos_span(UNIT_L, REPLICA_FINGERS)
+    cascode_span = mos_span(CASCODE_L, REPLICA_FINGERS)
     cascode_x = landings["sense"] - DIFF_BEYOND_GATE / 2
     unit_x = cascode_x - 3.2 - unit_span
     unit, unit_bar = mos(canvas, "p", unit_x, band_y, replica_finger_w, UNIT_L, REPLICA_FINGERS, "top", 0.8)

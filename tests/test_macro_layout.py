@@ -75,8 +75,8 @@ def test_inner_nets_keep_clear_of_the_outline(macro):
     circuit = l2n.netlist().top_circuit()
     found = {}
     for net in circuit.each_net():
-        names = {name for name in net.name.split(",")} if net.name else set()
-        for wanted in INNER_NETS.__iter__():
+        names = set(net.name.split(",")) if net.name else set()
+        for wanted in INNER_NETS:
             if wanted in names:
                 found.setdefault(wanted, []).append(net)
     missing = [name for name in INNER_NETS if name not in found]
@@ -136,8 +136,8 @@ def test_supply_straps_reach_opposite_sides(macro, net):
     boxes = [box for _, box, names in pin_shapes(layout, top) if names == [net]]
     sides = set()
     for box in boxes:
-        sides |= {side for side, hit in (("left", box.left <= edge.left + 1e-3), ("right", box.right >= edge.right - 1e-3),
-                                         ("bottom", box.bottom <= edge.bottom + 1e-3), ("top", box.top >= edge.top - 1e-3))
-                  if hit}
+        hits = {"left": box.left <= edge.left + 1e-3, "right": box.right >= edge.right - 1e-3,
+                "bottom": box.bottom <= edge.bottom + 1e-3, "top": box.top >= edge.top - 1e-3}
+        sides |= {side for side, hit in hits.items() if hit}
     print(f"macro: {net} reaches {sorted(sides)}")
     assert {"left", "right"} <= sides or {"top", "bottom"} <= sides, f"{net} reaches only {sorted(sides)}"

@@ -6,8 +6,6 @@ import re
 import shutil
 import subprocess
 
-import pytest
-
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "cells" / "gistral.spice"
 SYMBOL = ROOT / "cells" / "gistral.sym"
