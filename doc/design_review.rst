@@ -251,7 +251,7 @@ The third review measured the landed macro (core extracted, casbias and start-up
      - medium
      - The macro configuration runs only the rows that its wiring can move, and the rest stay on the leaf configuration.
      - ``.ci/run`` on a clean clone with an empty HOME.
-     - Green in 9 min 25 s on 8 cores (clean clone of commit 2eef8b8, empty HOME, 2026-12-25), against 30 minutes: the three configurations end SIGNOFF PASS and the 116 pytest tests pass.
+     - Green in 10 min 0 s on 8 cores (clean clone of commit bf7d1c7, empty HOME, CI=true, 2026-12-25), against 30 minutes: the three configurations end SIGNOFF PASS and the 116 pytest tests pass.
    * - T15
      - The sink does not fit in the area that this step leaves.
      - medium

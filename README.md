@@ -231,7 +231,7 @@ The main commands:
 | `make crossings` | runs every bench once at the crossings of the specification's ranges and writes `doc/crossings.md` (outside CI) |
 | `make picture` | draws `doc/gistral_core_layout.png` and `doc/gistral_layout.png` from the layouts |
 
-A whole run of `.ci/run` took 9 min 25 s of wall time on 8 cores, in a clean clone of commit 2eef8b8 with an empty HOME on 2026-12-25, inside the 30 minutes allowed. Of that, `signoff run signoff/gistral.toml` spent 274 s on its rows and 148 s on its three planted faults, the leaf configuration under a minute and the macro configuration about two minutes, and the 116 pytest tests 7.5 s.
+A whole run of `.ci/run` took 10 min 0 s of wall time on 8 cores, in a clean clone of commit bf7d1c7 with an empty HOME and CI=true on 2026-12-25, inside the 30 minutes allowed. Of that, `signoff run signoff/gistral.toml` spent 302 s on its rows and 139 s on its three planted faults, the leaf configuration under a minute and the macro configuration about two minutes, and the 116 pytest tests 8.9 s.
 
 ## Files
 

@@ -121,7 +121,7 @@ The VDD shields between the output trunks cut the crosstalk from one output's st
 
 The first drawings of the start-up shared the replica cascode's drain strips between fingers, and the power-up peak at ff_hot with a 1 µs ramp rose from 2.59 times the final current (schematic start-up) to 3.47 and 4.25, and to 5.17 at the crossing ff, 1.98 V, 0 C, resistors high. During a fast ramp the drain junction of the cascode, which is the sense node, sits in the VDD well and lifts sense with the supply, which releases the start-up early while PG is still falling. The schematic start-up with that drain at half its area alone gave 4.60 at ff_hot, and 10 or 20 fF added from sense to VDD gave 3.43 and 6.22, so the peak does not follow the junction monotonically. The cascode's drains are now its outer strips, so the extracted sense node carries the netlist's own junction (ad 6.96, pd 49.2 against 6.96 and 48.58). Runs: `signoff sim signoff/gistral.toml startup --corner ff_hot --samples 0` and `signoff sim crossings/gistral.toml startup --corner ff_1v98_0c_high --samples 0`, with ngspice reruns of the decks that signoff wrote, on the start-up drafts of 2026-12-25.
 
-With the start-up drawn, the peak at the crossings ff, 1.98 V, 0 C, resistors high and sf, 1.6 V, 0 C, resistors high is 3.91 and 3.88 times the final current (extracted start-up) against 3.69 and 1.82 with the schematic start-up. Both stay under the row's limit of 4 but over the plan's budget of 3.6. A retune of the release on the extracted leaf, for example a drawn capacitor from sense to VDD in both netlist and layout, is the lever and was not tried here.
+With the start-up drawn, the peak at the crossings ff, 1.98 V, 0 C, resistors high and sf, 1.6 V, 0 C, resistors high is 3.92 and 3.91 times the final current (`make crossings` of 2026-12-25, all three leaves extracted) against 3.69 and 1.82 with the schematic start-up. At the three corners the largest peak moved from ff_hot to tt, 2.90 times (sign-off run of 2026-12-25), where the outputs stay near zero for about 8 µs after a 1 µs ramp and then overshoot once as the start-up releases. Both stay under the row's limit of 4 but over the plan's budget of 3.6. A retune of the release on the extracted leaf, for example a drawn capacitor from sense to VDD in both netlist and layout, is the lever and was not tried here.
 
 ## Narrow replica fingers
 
