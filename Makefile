@@ -52,7 +52,7 @@ picture: layout
 
 # Draw the datasheet plots from the extracted core and the model, then the layout picture
 plots: extract
-	@set -e; for plot in temperature supply trim_codes compliance startup noise population ripple; do \
+	@set -e; for plot in temperature temperature_ext supply trim_codes compliance startup noise population ripple; do \
 	  $(PYTHON) doc/plots/$$plot.py; \
 	done
 	$(MAKE) --no-print-directory picture

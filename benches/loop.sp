@@ -21,7 +21,7 @@ rt0 t0s trim0 1k
 * wire the blocks as the macro does, with MN2's gate on its own net
 xcore vdd vss ng ng2 pg pc nc rt trim4 trim3 trim2 trim1 trim0 iout1 iout2 iout3 iout4 gistral_core
 xcasbias vdd vss ng pg pc nc gistral_casbias
-xstartup vdd vss ng pg pc gistral_startup
+xstartup vdd vss ng pg pc vss gistral_startup
 
 * add the macro's estimated top-level wires, as the top cell does
 cpg pg vss 10f

@@ -20,7 +20,10 @@ from gistral.trim import predicted_na, trim  # noqa: E402
 
 FIT_CODES = (0, DEFAULT_CODE, 31)
 SUPPLY_ENDS = (1.6, 1.98)
-TEMPS = range(-3, 78, 10)
+# R_unit(T) is fitted over the extended range, -40 to 125 C, on a 10 C grid through 27 C
+TEMPS = range(-43, 128, 10)
+# K_eff's temperature term is fitted at the ends of the extended range
+TEMP_ENDS = (-40.0, 125.0)
 TEST_CURRENT = 250e-9
 NOISE_BAND = (0.1, 10e3)
 
@@ -168,6 +171,17 @@ def noise_shares(log_text):
     return total, resistors / total ** 2, flicker / total ** 2
 
 
+def constant_change_pct(fitted, committed):
+    """Relative change of one fitted constant from its committed value, in %.
+
+    A constant that the committed file lacks stands there as zero, and
+    counts as a change of 100%.
+    """
+    if committed == 0:
+        return 0.0 if fitted == 0 else 100.0
+    return abs(fitted / committed - 1) * 100
+
+
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
@@ -196,8 +210,12 @@ def main():
     # Fit s at both supply ends
     ends = [(end, operating_point(folder, header, cells, f"supply{end:g}", DEFAULT_CODE, end,
                                   nominal_temp)["iout_mean_na"]) for end in SUPPLY_ENDS]
+
+    # Fit K_eff's temperature term at the default code and 1.8 V, at both ends of the extended range
+    thermal = [(end, operating_point(folder, header, cells, f"temp{end:g}", DEFAULT_CODE, nominal_vdd,
+                                     end)["iout_mean_na"]) for end in TEMP_ENDS]
     parameters = model.fit(temps, units, switch_codes, switch_values, units[nominal[0]], FIT_CODES, currents,
-                           (ends[0], ends[1], means[DEFAULT_CODE]["iout_mean_na"]))
+                           (ends[0], ends[1], means[DEFAULT_CODE]["iout_mean_na"]), thermal)
 
     # Trim the transistors as a tester does, outputs tied at code 16
     tied_na = operating_point(folder, header, cells, "tied", DEFAULT_CODE, nominal_vdd, nominal_temp,
@@ -246,18 +264,25 @@ def main():
     low, high = NOISE_BAND
     model_noise_a = model.integrated_noise(density, low, high)
 
-    # Compare the fitted constants with the ones that the trim routine and the population use
+    # Compare the fitted constants with the ones that the trim routine and the population use. They are
+    # committed for the specification's corners alone; elsewhere the figure is left out, and the one row
+    # that reads it, in signoff/gistral.toml, fails on a corner that has lost its constants.
     committed = CORNERS.get(corner)
     if committed is None:
-        raise Refused(f"python/gistral/constants.py holds no constants for {corner}")
-    change_pct = max(abs(getattr(parameters, field.name) / getattr(committed, field.name) - 1) * 100
-                     for field in dataclasses.fields(parameters))
+        print(f"model: python/gistral/constants.py holds no constants for {corner}, so constants_change_pct "
+              "is not printed")
+        change = {}
+    else:
+        change = {"constants_change_pct": max(constant_change_pct(getattr(parameters, field.name),
+                                                                  getattr(committed, field.name))
+                                              for field in dataclasses.fields(parameters))}
 
     # Report
     figures = {
         "r_unit_ohm": parameters.r_unit_ohm, "r_tc1_ppm": parameters.r_tc1 * 1e6,
         "r_tc2_ppm": parameters.r_tc2 * 1e6, "r_switch_ohm": parameters.r_switch_ohm,
         "k_eff0": parameters.k_eff0, "k_slope": parameters.k_slope,
+        "k_tc1_ppm": parameters.k_tc1 * 1e6, "k_tc2_ppm": parameters.k_tc2 * 1e6,
         "supply_slope_pct_per_v": parameters.supply_slope * 100, "fit_residual_pct": fit_residual,
         "iout_tied_na": tied_na, "code": chosen.code, "iout_trimmed_na": measured_na,
         "iout_model_na": model_na, "trim_error_signed_pct": error_pct, "trim_error_pct": abs(error_pct),
@@ -271,7 +296,7 @@ def main():
         "noise_flicker_pa_rthz_1hz": math.sqrt(density.flicker_a2) * 1e12, "noise_exponent": density.exponent,
         "noise_model_pct": model_noise_a / (model.REFERENCE_NA * 1e-9) * 100,
         "noise_model_error_pct": (model_noise_a / noise_a - 1) * 100,
-        "constants_change_pct": change_pct,
+        **change,
     }
     for name, value in figures.items():
         print(f"{name} = {value:g}" if name == "code" else f"{name} = {value:.6g}")

@@ -7,6 +7,10 @@
 .param ramp = 1e-6
 .param extra_time = 0
 
+* refuse levels under the specified range's floor by default, the extended range's configuration sets 150 nA
+.param floor_na = 175
+.csparam floor_level = {floor_na}
+
 * compute the 1.6 V instant from the ramp, never measure it, since the slow corner only just reaches 1.6 V
 .csparam t16 = {ramp*1.6/vdd}
 .csparam tstop = {ramp*1.6/vdd+250e-6+extra_time}
@@ -93,15 +97,15 @@ meas tran above_time integ above from=0 to=$&stop
 * refuse a stuck, drifting or still-driven state
 * Every test must pass explicitly, so a missing vector or a failed line leaves the state refused.
 * The start-up's own devices lose their names in an extracted netlist, so the end state is judged on enable.
-* Below 200 mV every pull carries under 0.5 nA: the strongest, W/L 0.7/8 with its drain at 1.98 V, reaches
-* 0.5 nA at 231 mV at worst (sf, 125 C) over tt, ss, ff, sf and fs from -40 to 125 C.
+* Below 100 mV on enable, the node released last, the widest pull (PC's, W 24 um, L 1 um, drain at 1 V) carries
+* under 0.5 nA up to 70 C, 0.48 nA at worst (sf), and the PG pull's node sits lower still.
 let final_na = final*1e9
 let drift_pct = 100*(final - before)/final
 let enable = v($enable_probe)
 let enable_mv = 1000*enable[last]
-let enable_limit_mv = 200
+let enable_limit_mv = 100
 let good = 0
-let good = (time[last] ge 0.999*stop) and (k lt last) and (final_na ge 175) and (abs(drift_pct) le 0.5) and (enable_mv lt enable_limit_mv)
+let good = (time[last] ge 0.999*stop) and (k lt last) and (final_na ge floor_level) and (abs(drift_pct) le 0.5) and (enable_mv lt enable_limit_mv)
 
 if good
   let t95_us = 1e6*(t95 - t16)

@@ -5,6 +5,10 @@
 
 * set defaults for runs by hand
 .param extra_time = 0
+
+* refuse levels under the specified range's floor by default, the extended range's configuration sets 150 nA
+.param floor_na = 175
+.csparam floor_level = {floor_na}
 .csparam tstop = {250e-6+extra_time}
 
 * integrate with Gear, since trapezoidal ringing alternates the sense currents sample by sample
@@ -73,9 +77,9 @@ let tlast = stop - 20e-6
 let tprev = stop - 40e-6
 
 * Judge the end state on enable, since the start-up's own devices lose their names in an extracted netlist.
-* Below 200 mV every pull carries under 0.5 nA: the strongest, W/L 0.7/8 with its drain at 1.98 V, reaches
-* 0.5 nA at 231 mV at worst (sf, 125 C) over tt, ss, ff, sf and fs from -40 to 125 C.
-let enable_limit_mv = 200
+* Below 100 mV on enable, the node released last, the widest pull (PC's, W 24 um, L 1 um, drain at 1 V) carries
+* under 0.5 nA up to 70 C, 0.48 nA at worst (sf), and the PG pull's node sits lower still.
+let enable_limit_mv = 100
 
 * judge the macro released from 0 V
 let imean = (i(vsl1) + i(vsl2) + i(vsl3) + i(vsl4))/4
@@ -92,12 +96,19 @@ let final_na = low_final*1e9
 let drift_pct = 100*(low_final - low_before)/low_final
 let enable_mv = 1000*enable[last]
 let good = 0
-let good = (time[last] ge 0.999*stop) and (k lt last) and (final_na ge 175) and (abs(drift_pct) le 0.5) and (enable_mv lt enable_limit_mv)
+let good = (time[last] ge 0.999*stop) and (k lt last) and (final_na ge floor_level) and (abs(drift_pct) le 0.5) and (enable_mv lt enable_limit_mv)
 if good
   let t95_low_us = 1e6*t95
   let final_low_na = final_na
   let enable_low_mv = enable_mv
+  * take the largest single output after the release
+  let imax = i(vsl1)
+  let imax = imax + (i(vsl2) - imax)*(i(vsl2) gt imax)
+  let imax = imax + (i(vsl3) - imax)*(i(vsl3) gt imax)
+  let imax = imax + (i(vsl4) - imax)*(i(vsl4) gt imax)
+  let peak_low_ratio = vecmax(imax*(time gt 0))/low_final
   print t95_low_us
+  print peak_low_ratio
   print final_low_na
   print enable_low_mv
 else
@@ -122,12 +133,19 @@ let final_na = high_final*1e9
 let drift_pct = 100*(high_final - high_before)/high_final
 let enable_mv = 1000*enable[last]
 let good = 0
-let good = (time[last] ge 0.999*stop) and (k lt last) and (final_na ge 175) and (abs(drift_pct) le 0.5) and (enable_mv lt enable_limit_mv)
+let good = (time[last] ge 0.999*stop) and (k lt last) and (final_na ge floor_level) and (abs(drift_pct) le 0.5) and (enable_mv lt enable_limit_mv)
 if good
   let t95_high_us = 1e6*t95
   let final_high_na = final_na
   let enable_high_mv = enable_mv
+  * take the largest single output after the release
+  let imax = i(vsh1)
+  let imax = imax + (i(vsh2) - imax)*(i(vsh2) gt imax)
+  let imax = imax + (i(vsh3) - imax)*(i(vsh3) gt imax)
+  let imax = imax + (i(vsh4) - imax)*(i(vsh4) gt imax)
+  let peak_high_ratio = vecmax(imax*(time gt 0))/high_final
   print t95_high_us
+  print peak_high_ratio
   print final_high_na
   print enable_high_mv
 else

@@ -1,4 +1,10 @@
-* Gistral tracking: I*R/T from 0 to 70 C at the default trim code
+* Gistral tracking: I*R/T against temperature at the default trim code
+
+* sweep ends in C, 0 to 70 C unless a row sets them
+.param tlow = 0
+.param thigh = 70
+.csparam tsweep_low = {tlow}
+.csparam tsweep_high = {thigh}
 
 .include ../cells/gistral.spice
 .include next_stage.spice
@@ -45,18 +51,21 @@ bt tk 0 v=temper+273.15
 
 .control
 set num_threads=1
-dc temp 0 70 1
+dc temp $&tsweep_low $&tsweep_high 1
+let npoints = length(v(tk))
+let npoints_wanted = tsweep_high - tsweep_low + 1
+let ends_ok = abs(v(tk)[0] - 273.15 - tsweep_low) lt 1e-6 and abs(v(tk)[npoints - 1] - 273.15 - tsweep_high) lt 1e-6
 let imean = (i(vs1) + i(vs2) + i(vs3) + i(vs4))/4
 let irt = imean*v(rrep)/250e-9/v(tk)
 meas dc irt27 find irt at=27
 let dev = abs(irt/irt27 - 1)*100
 let irt_dev_pct = vecmax(dev)
 let iout_mean_min_na = vecmin(imean)*1e9
-if iout_mean_min_na >= 125
+if iout_mean_min_na >= 125 & ends_ok & npoints = npoints_wanted
   print irt_dev_pct
   print iout_mean_min_na
 else
-  echo "tracking: output mean under 125 nA in the sweep, no figures printed"
+  echo "tracking: output mean under 125 nA in the sweep, or the sweep missed $&tsweep_low to $&tsweep_high C, no figures printed"
 end
 .endc
 

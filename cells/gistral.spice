@@ -10,6 +10,6 @@
 .subckt gistral VDD VSS IOUT1 IOUT2 IOUT3 IOUT4 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 xcore VDD VSS NG NG PG PC NC RT TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IOUT1 IOUT2 IOUT3 IOUT4 gistral_core
 xcasbias VDD VSS NG PG PC NC gistral_casbias
-xstartup VDD VSS NG PG PC gistral_startup
+xstartup VDD VSS NG PG PC VSS gistral_startup
 
 .ends gistral

@@ -13,17 +13,17 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import macro  # noqa: E402
-from model import noise_shares, spectrum  # noqa: E402
+from model import constant_change_pct, noise_shares, spectrum  # noqa: E402
 
 PARAMETERS = model.Parameters(r_unit_ohm=3700.0, r_tc1=450e-6, r_tc2=1e-6, r_switch_ohm=50.0, k_eff0=12.0,
-                              k_slope=0.07, supply_slope=0.0017)
+                              k_slope=0.07, supply_slope=0.0017, k_tc1=-300e-6, k_tc2=6e-6)
 
 
 # Check the equations
 def test_current_solves_its_own_equation():
-    for temp, code in ((0.0, 0), (27.0, 16), (70.0, 31)):
+    for temp, code in ((-40.0, 0), (0.0, 0), (27.0, 16), (70.0, 31), (125.0, 31)):
         current = model.core_current_na(temp, code, PARAMETERS)
-        right = (model.thermal_voltage(temp) * math.log(model.k_eff(current, PARAMETERS))
+        right = (model.thermal_voltage(temp) * math.log(model.k_eff_at(current, temp, PARAMETERS))
                  / model.resistance(temp, code, PARAMETERS) * 1e9)
         print(f"{temp} C, code {code}: {current:.3f} nA")
         assert current == pytest.approx(right, rel=1e-9)
@@ -35,6 +35,26 @@ def test_known_current_at_the_default_code():
     expected = 1.380649e-23 * 300.15 / 1.602176634e-19 * math.log(12.0) / (68 * 3700.0 + 50.0) * 1e9
     assert model.current_na(27.0, 1.8, 16, flat) == pytest.approx(expected, rel=1e-12)
     assert expected == pytest.approx(255.40, abs=0.01)
+
+
+def test_temperature_term_known_answers():
+    # theta(T) = 1 + b (T - 27) + c (T - 27)^2 with b = -300 ppm/K and c = 6 ppm/K^2
+    assert model.k_temperature(27.0, PARAMETERS) == 1.0
+    assert model.k_temperature(-40.0, PARAMETERS) == pytest.approx(1 + 0.0201 + 0.026934, rel=1e-12)
+    assert model.k_temperature(125.0, PARAMETERS) == pytest.approx(1 - 0.0294 + 0.057624, rel=1e-12)
+    assert model.k_eff_at(250.0, -40.0, PARAMETERS) == pytest.approx(12.0 * 1.047034, rel=1e-12)
+    # The fields' defaults leave K_eff without a temperature term
+    assert model.k_temperature(125.0, model.Parameters(3700.0, 0.0, 0.0, 50.0, 12.0, 0.0, 0.0)) == 1.0
+
+
+@pytest.mark.parametrize("temp, expected", [(-40.0, 202.0602), (27.0, 255.4021), (125.0, 342.5864)])
+def test_known_current_with_the_temperature_term(temp, expected):
+    # With a = 0 and R flat, I = (kT/q) ln(12 theta(T))/(68 x 3700 + 50)
+    flat = model.Parameters(3700.0, 0.0, 0.0, 50.0, 12.0, 0.0, 0.0, -300e-6, 6e-6)
+    theta = 1 - 300e-6 * (temp - 27) + 6e-6 * (temp - 27) ** 2
+    by_hand = 1.380649e-23 * (temp + 273.15) / 1.602176634e-19 * math.log(12.0 * theta) / (68 * 3700.0 + 50.0) * 1e9
+    assert model.current_na(temp, 1.8, 16, flat) == pytest.approx(by_hand, rel=1e-12)
+    assert by_hand == pytest.approx(expected, abs=1e-3)
 
 
 def test_supply_term_is_one_sided_about_1v8():
@@ -52,7 +72,7 @@ def test_higher_code_gives_more_current():
 
 # Check the fits against known parameters
 def test_fit_recovers_the_parameters():
-    temps = [-3.0, 7.0, 17.0, 27.0, 37.0, 47.0, 57.0, 67.0, 77.0]
+    temps = [-43.0 + 10 * index for index in range(18)]
     units = [model.r_unit(temp, PARAMETERS) for temp in temps]
     switch_codes = (16, 31)
     switch_values = [model.resistance(27.0, code, PARAMETERS) for code in switch_codes]
@@ -60,10 +80,11 @@ def test_fit_recovers_the_parameters():
     currents = [model.current_na(27.0, 1.8, code, PARAMETERS) for code in codes]
     supply = ((1.6, model.current_na(27.0, 1.6, 16, PARAMETERS)), (1.98, model.current_na(27.0, 1.98, 16, PARAMETERS)),
               model.current_na(27.0, 1.8, 16, PARAMETERS))
+    thermal = [(temp, model.current_na(temp, 1.8, 16, PARAMETERS)) for temp in (-40.0, 125.0)]
     fitted = model.fit(temps, units, switch_codes, switch_values, model.r_unit(27.0, PARAMETERS), codes, currents,
-                       supply)
+                       supply, thermal)
     print(fitted)
-    for name in ("r_unit_ohm", "r_tc1", "r_tc2", "r_switch_ohm", "k_eff0", "k_slope"):
+    for name in ("r_unit_ohm", "r_tc1", "r_tc2", "r_switch_ohm", "k_eff0", "k_slope", "k_tc1", "k_tc2"):
         assert getattr(fitted, name) == pytest.approx(getattr(PARAMETERS, name), rel=1e-6), name
     assert fitted.supply_slope == pytest.approx(PARAMETERS.supply_slope, rel=1e-9)
 
@@ -74,6 +95,32 @@ def test_fit_of_k_eff_sees_the_slope_in_both_orders():
     resistances = [model.resistance(27.0, code, PARAMETERS) for code in codes]
     assert model.fit_k_eff(currents, resistances, 27.0) == pytest.approx((12.0, 0.07), rel=1e-6)
     assert model.fit_k_eff(currents[::-1], resistances[::-1], 27.0) == pytest.approx((12.0, 0.07), rel=1e-6)
+
+
+@pytest.mark.parametrize("temps", [(-40.0, 125.0), (125.0, -40.0), (0.0, 70.0)], ids=["ends", "reversed", "inner"])
+def test_fit_of_the_temperature_term_recovers_b_and_c(temps):
+    currents = [model.current_na(temp, 1.8, 16, PARAMETERS) for temp in temps]
+    resistances = [model.resistance(temp, 16, PARAMETERS) for temp in temps]
+    k_tc1, k_tc2 = model.fit_k_temperature(temps, currents, resistances, PARAMETERS)
+    assert k_tc1 == pytest.approx(-300e-6, rel=1e-6)
+    assert k_tc2 == pytest.approx(6e-6, rel=1e-6)
+
+
+@pytest.mark.parametrize("temps", [(-40.0,), (27.0, 125.0), (125.0, 125.0)], ids=["one", "at_27c", "repeated"])
+def test_fit_of_the_temperature_term_refuses_too_few_temperatures(temps):
+    currents = [250.0] * len(temps)
+    resistances = [model.resistance(temp, 16, PARAMETERS) for temp in temps]
+    with pytest.raises(ValueError, match="two temperatures"):
+        model.fit_k_temperature(temps, currents, resistances, PARAMETERS)
+
+
+def test_constant_change_known_answers():
+    assert constant_change_pct(2.0, 2.0) == 0.0
+    assert constant_change_pct(2.02, 2.0) == pytest.approx(1.0)
+    assert constant_change_pct(-303e-6, -300e-6) == pytest.approx(1.0)
+    # A constant that the committed file lacks counts as wholly changed
+    assert constant_change_pct(-300e-6, 0.0) == 100.0
+    assert constant_change_pct(0.0, 0.0) == 0.0
 
 
 def test_fitted_corners_hold_their_own_currents():

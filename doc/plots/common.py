@@ -47,6 +47,7 @@ class Corner:
 
 TYPICAL = Corner("tt", "tt", "typical", "typical", 27.0, 1.8)
 SLOW = Corner("ss_cold", "ss", "high", "high", 0.0, 1.6)
+FAST = Corner("ff_hot", "ff", "low", "low", 70.0, 1.98)
 
 
 def header_text(corner):

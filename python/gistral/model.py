@@ -5,7 +5,7 @@ import math
 
 import numpy
 
-from .network import resistor_units
+from .network import DEFAULT_CODE, resistor_units
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -38,6 +38,8 @@ class Parameters:
     k_eff0: float          # K_eff at 250 nA
     k_slope: float         # a, relative change of K_eff per 250 nA
     supply_slope: float    # s, 1/V about 1.8 V
+    k_tc1: float = 0.0     # b, 1/K about 27 C; 0 leaves K_eff without its temperature term
+    k_tc2: float = 0.0     # c, 1/K^2 about 27 C
 
 
 # Equations
@@ -59,20 +61,31 @@ def resistance(temp_c, code, parameters):
 
 
 def k_eff(current_na, parameters):
-    """K_eff(I) = K_eff,0 (1 + a (I - 250 nA)/250 nA)."""
+    """K_eff(I) = K_eff,0 (1 + a (I - 250 nA)/250 nA), the law at 27 C."""
     return parameters.k_eff0 * (1 + parameters.k_slope * (current_na - REFERENCE_NA) / REFERENCE_NA)
 
 
+def k_temperature(temp_c, parameters):
+    """theta(T) = 1 + b (T - 27 C) + c (T - 27 C)^2, K_eff's temperature term, one at 27 C."""
+    delta = temp_c - NOMINAL_TEMP
+    return 1 + parameters.k_tc1 * delta + parameters.k_tc2 * delta ** 2
+
+
+def k_eff_at(current_na, temp_c, parameters):
+    """K_eff(I, T) = K_eff(I) theta(T)."""
+    return k_eff(current_na, parameters) * k_temperature(temp_c, parameters)
+
+
 def solve_current_na(temp_c, resistance_ohm, parameters):
-    """The core's own solution of I = (kT/q) ln(K_eff(I))/R at 1.8 V, for a resistance in ohms.
+    """The core's own solution of I = (kT/q) ln(K_eff(I, T))/R at 1.8 V, for a resistance in ohms.
 
     K_eff moves only a few percent over the whole trim range, so a plain
     fixed-point iteration converges in a handful of steps.
     """
     scale = thermal_voltage(temp_c) / resistance_ohm * 1e9
-    current = scale * math.log(parameters.k_eff0)
+    current = scale * math.log(parameters.k_eff0 * k_temperature(temp_c, parameters))
     for _ in range(50):
-        updated = scale * math.log(k_eff(current, parameters))
+        updated = scale * math.log(k_eff_at(current, temp_c, parameters))
         if abs(updated - current) < 1e-9 * current:
             return updated
         current = updated
@@ -80,12 +93,12 @@ def solve_current_na(temp_c, resistance_ohm, parameters):
 
 
 def core_current_na(temp_c, code, parameters):
-    """I = (kT/q) ln(K_eff(I))/R(T, code) at 1.8 V, in nA."""
+    """I = (kT/q) ln(K_eff(I, T))/R(T, code) at 1.8 V, in nA."""
     return solve_current_na(temp_c, resistance(temp_c, code, parameters), parameters)
 
 
 def current_na(temp_c, vdd, code, parameters):
-    """I(T, VDD, code) = (kT/q) ln(K_eff(I))/R(T, code) (1 + s (VDD - 1.8 V)), in nA."""
+    """I(T, VDD, code) = (kT/q) ln(K_eff(I, T))/R(T, code) (1 + s (VDD - 1.8 V)), in nA."""
     return core_current_na(temp_c, code, parameters) * (1 + parameters.supply_slope * (vdd - NOMINAL_VDD))
 
 
@@ -178,18 +191,38 @@ def fit_k_eff(currents_na, resistances_ohm, temp_c):
     return intercept, slope / intercept
 
 
+def fit_k_temperature(temps_c, currents_na, resistances_ohm, parameters):
+    """b and c of theta(T) from the default code's currents at two temperatures away from 27 C, at 1.8 V.
+
+    Each temperature gives theta = exp(I R/(kT/q))/K_eff(I), and the
+    quadratic 1 + b (T - 27 C) + c (T - 27 C)^2 through both points and
+    through 1 at 27 C gives b and c.
+    """
+    rows, values = [], []
+    for temp_c, current_na, resistance_ohm in zip(temps_c, currents_na, resistances_ohm):
+        measured = math.exp(current_na * 1e-9 * resistance_ohm / thermal_voltage(temp_c))
+        delta = temp_c - NOMINAL_TEMP
+        rows.append([delta, delta ** 2])
+        values.append(measured / k_eff(current_na, parameters) - 1)
+    if len(rows) != 2 or any(abs(row[0]) < 1.0 for row in rows) or abs(rows[0][0] - rows[1][0]) < 1.0:
+        raise ValueError("theta(T) needs two temperatures apart from each other and from 27 C")
+    k_tc1, k_tc2 = numpy.linalg.solve(numpy.asarray(rows), numpy.asarray(values))
+    return float(k_tc1), float(k_tc2)
+
+
 def fit_supply(low_na, high_na, nominal_na, low_v, high_v):
     """s from the currents at both supply ends, relative to the 1.8 V current."""
     return (high_na - low_na) / (high_v - low_v) / nominal_na
 
 
 def fit(temps_c, r_units_ohm, switch_codes, switch_resistances_ohm, nominal_unit_ohm, codes, currents_na,
-        supply_na):
+        supply_na, temperature_na):
     """Every parameter of one corner from its block runs.
 
     The switch codes' resistances and nominal_unit_ohm are read at 27 C on
     the same network. supply_na holds (low V, current), (high V, current) and
-    the 1.8 V current at the default code.
+    the 1.8 V current at the default code. temperature_na holds (T, current)
+    at the default code and 1.8 V for two temperatures away from 27 C.
     """
     r_unit_ohm, r_tc1, r_tc2 = fit_r_unit(temps_c, r_units_ohm)
     r_switch_ohm = fit_r_switch(switch_codes, switch_resistances_ohm, nominal_unit_ohm)
@@ -198,4 +231,8 @@ def fit(temps_c, r_units_ohm, switch_codes, switch_resistances_ohm, nominal_unit
     k_eff0, k_slope = fit_k_eff(currents_na, resistances, NOMINAL_TEMP)
     (low_v, low_na), (high_v, high_na), nominal_na = supply_na
     supply_slope = fit_supply(low_na, high_na, nominal_na, low_v, high_v)
-    return Parameters(r_unit_ohm, r_tc1, r_tc2, r_switch_ohm, k_eff0, k_slope, supply_slope)
+    at_27c = Parameters(r_unit_ohm, r_tc1, r_tc2, r_switch_ohm, k_eff0, k_slope, supply_slope)
+    temps = [temp_c for temp_c, _ in temperature_na]
+    k_tc1, k_tc2 = fit_k_temperature(temps, [current for _, current in temperature_na],
+                                     [resistance(temp_c, DEFAULT_CODE, at_27c) for temp_c in temps], at_27c)
+    return dataclasses.replace(at_27c, k_tc1=k_tc1, k_tc2=k_tc2)
