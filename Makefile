@@ -15,9 +15,11 @@ space := $(empty) $(empty)
 
 .PHONY: sim test cells layout lef extract check-layout picture plots crossings pytest constants population signoff pending clean
 
-# Run the macro at typical and print its four currents
-sim:
-	@$(SIGNOFF) sim $(CONFIG) function --corner tt | tr ',' '\n' | grep -E 'iout[1-4]_na|iout_mean_na|iq_ua'
+# Run the macro at typical and print its four currents, drawing the leaves first since the rows simulate their layouts
+sim: layout
+	@mkdir -p build
+	@$(SIGNOFF) sim $(CONFIG) function --corner tt > build/sim.log 2>&1 || { cat build/sim.log; echo "sim: signoff sim failed, see above"; exit 1; }
+	@tr ',' '\n' < build/sim.log | grep -E 'iout[1-4]_na|iout_mean_na|iq_ua' || { cat build/sim.log; echo "sim: the function testbench printed no currents"; exit 1; }
 
 # Regenerate the trim network and its replica for testbenches
 cells:
@@ -52,7 +54,7 @@ picture: layout
 
 # Draw the datasheet plots from the extracted core and the model, then the layout picture
 plots: extract
-	@set -e; for plot in temperature temperature_ext supply trim_codes compliance startup noise population ripple; do \
+	@set -e; for plot in temperature temperature_ext supply trim_codes compliance startup brownout noise population ripple; do \
 	  $(PYTHON) doc/plots/$$plot.py; \
 	done
 	$(MAKE) --no-print-directory picture

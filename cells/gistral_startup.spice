@@ -79,6 +79,10 @@ xnsc22 enable sense sn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.121
 xnsc23 enable sense sn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnsc24 enable sense sn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* end dummies of the sense row, every terminal on VSS
+xdummy1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdummy2 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * pull-up of the PG node, nine long PMOS in series with gates on VSS
 * 42 nA at ss, 1.6 V and 139 nA at ff, 1.98 V, -40 C, into the node's diode, so the pull that mirrors it fades
 * as the sense copy takes the current over. L 15 at W 0.42, because the L 20 bin has a negative

@@ -138,6 +138,10 @@ def gistral(layout):
     if layer == "met2":
         top.via1(x1, y1, x2, y1 + 0.5)
 
+    # Tie the start-up's HOLD down to its VSS strip, which the feed above joins to the ring
+    _, x1, y1, x2, y2 = startup_pins["HOLD"]
+    top.via1(x1, y1, x2, y2)
+
     # Label the macro's pins on the outline
     pins = {"VDD": ("met3", 0.0, top_strap, width, height), "VSS": ("met3", 0.0, 0.0, width, STRAP)}
     for net in ("IOUT1", "IOUT2", "IOUT3", "IOUT4"):

@@ -138,3 +138,43 @@ With casbias and the start-up extracted, the row trim_constants missed by 0.96 t
 ## LEF pins without direction or use
 
 The first LEF of the macro gave no DIRECTION or USE for any pin, so a floorplan would take VDD and VSS as signals. Magic writes both from its port attributes, which labels read from GDS do not carry. `layout/gistral_lef.tcl` now sets each port's class and use before `lef write` (VDD and VSS INOUT with USE POWER and USE GROUND, the outputs OUTPUT and ANALOG, the trim pins INPUT and SIGNAL), and stops when a pin has no label (`make lef` and `signoff run signoff/gistral_macro.toml --only lef` of 2026-12-25, LEF check passed).
+
+## Start-up: restarts that the first start-up did not bound
+
+The first start-up pulled PG and PC with nfets gated by `enable`, injected into NG through a follower, and lifted `enable` with a 40 nA stack and a kick capacitor. Its pull currents grew exponentially with `enable`, and the follower drove NG high enough that MN2 pulled PG with several µA, held back only by R. On scratch decks with all three leaves extracted (2026-12-26), a supply dip to 0 V for 10 µs with 1 µs edges peaked at 5.62 times the mean before the dip at tt, 300 µs at 0 V gave 6.26, the release from PG and PC at VDD gave 262 to 393 times the final current, and the 1 ms ramp gave 6.45 at ff, 1.98 V, 125 C, resistors low. A retune of one device could not hold all of these, so the start-up was rebuilt around current-limited pulls: each pull node is a diode fed by a long PMOS stack, the pulls mirror that diode, and the sense copy of the replica leg steals the stack current, so every pull fades as the replica comes up. There is no NG injection. The steps below each fixed a failure of the step before, all run on the schematic start-up with the extracted core and casbias.
+
+## Start-up: release never reached at ff, 1.98 V, −40 C
+
+The stack current spreads from 42 nA (ss, 1.6 V) to 139 nA (ff, 1.98 V, −40 C) over the corners, mostly with VDD, while the core's final current is lowest (176 nA) exactly where the stack is strongest. With 12 sense copies the replica's copy never exceeded the stack current there, and the core settled with its pulls still on (`enable` at 561 mV and an output of 356 nA instead of 176 nA at the end of a 1 ms ramp). The PG node now has 40 copies and the PC node 24.
+
+## Start-up: PC left high after a short dip
+
+A dip to 0.6 V for 10 µs at ss_cold took 48.9 µs to recover and peaked at 3.9 times. PC fell below VSS with the supply, was clamped by its junctions, and came back 0.3 V above its normal level when the supply returned. The replica then read a part of the current through the starved cascodes, released both pulls halfway, and PG crept down while the legs stayed throttled, until PC fell and the legs saw a PG far below its final level. PC's pull now has its own node and stack with fewer copies, so it is released last. The same dip then took 17 µs and peaked at 2.3 times.
+
+## Start-up: PG pulled while the supply is too low for the cascodes
+
+On a 1 ms ramp at ss, 1.6 V, 125 C, resistors low, the PG pull acted from a 0.9 V supply, while PC was still too high for the cascodes to conduct. PG reached 40 mV, and once the supply gave the legs headroom the outputs surged to 12.7 times their final current. A pfet in the PG pull with its gate on PC, so that PG could not be pulled below PC plus a threshold, left the core stuck at every cold corner (ss_cold, ss and ff at −40 C), because that bound lies above the PG that the legs need there. The PG pull now goes through an nfet switched by a detector: a pfet from VDD with its gate on PC, against a sink on the PC pull's node, which lets the PG pull act once PC is low enough for the cascodes. The slow ramp then peaked at 1.1 to 2.2 times.
+
+## Start-up: PG pull spread over the corners
+
+A plain mirrored PG pull follows the stack, so its strength relative to the final current spreads by about seven times between ss, 1.6 V, 125 C and ff, 1.98 V, −40 C. A pull strong enough for a 25 µs start at ss_cold carried the outputs to 4.1 to 4.7 times at ff, −40 C. The pull device now has a res_high_po strip in its source, 200 µm of the 0.35 µm width, which sets its current to n·UT·ln(K·Istack/Ipull)/R. That follows the core's own PTAT-over-R current, and the stack's spread enters only through the logarithm: the pull is 1.6 to 2.9 times the final leg current over tt, ss_cold, ff_hot and the four extended corners (DC runs of the start-up alone with PG held 0.25 V below VDD). The leg-B diode clamps PG where its leg carries the pull. A 150 µm strip gave peaks up to 3.56 and a 260 µm strip a t95 of 31 µs, so 200 µm was kept (peaks at most 2.84, t95 at most 27 µs).
+
+## Start-up: wide sense copies
+
+One nfet of W 16.8 µm in place of 40 copies of W 0.42 µm carries less than the sum of the narrow ones, and `enable` ended at 374 mV at ff, 1.98 V, −40 C with the merged devices, so the PC pull stayed on. Every copy is its own W 0.42 µm instance, like the diode.
+
+## Start-up: junction areas in the candidates
+
+The first candidates were written without `ad`, `as`, `pd` and `ps`, and one that held a slow-ramp peak of 3.65 at ff, 1.98 V, 125 C gave 9.37 with the junction areas added, and its restart time went from 53 to 56 µs. Every later candidate carried the junctions, and the figures of the notes above are from those runs.
+
+## Start-up: early release after a power-down
+
+With the power-down emulated by bench transistors (PG and PC pulled to VDD, NG and NC to VSS, `benches/restart.sp`), the restart took 53 µs at ss, 1.6 V, −40 C. As soon as the PG pull brought PG down, the replica read current while NG and NC were still near 0 V, the pulls let go, the legs' current had no NMOS side to flow into, and the core collapsed and restarted. The sense diode and its copies now return to VSS through one nfet on NG of four times MN1's W/L, so the start-up lets go only once the core's NMOS side conducts. Putting only the copies on that node broke the mirror ratio, because their sources rose under the diode's, and `enable` stayed at 535 mV at ff, 1.98 V, −40 C. With the diode on the same node the restart takes at most 24 µs at the three corners and the four extended ones.
+
+## Start-up benches: the end state on enable
+
+The start-up testbenches refused an end state with `enable` over 200 mV, where every pull of the first start-up carried under 0.5 nA. The PC pull is now W 24 µm, L 1 µm, and carries 3.8 to 5.1 nA at 200 mV and 70 C (DC sweep at ff and sf, 1.98 V, drain at 1 V). The limit is now 100 mV, where it carries at most 0.48 nA up to 70 C, and `enable` is the node released last. The runs end with `enable` under 48 mV at every corner.
+
+## Extended range: the testbenches' floor at −40 C
+
+The start-up testbenches refuse a final level under 175 nA, the specified range's floor. At ff, 1.98 V, −40 C, resistors high the core gives 176.2 nA, 1.2 nA above it. The floor is now a testbench parameter, 175 nA by default, and the extended configuration sets it to 150 nA, its own function limit, in every start-up, forced-state, brown-out and restart row.
