@@ -6,12 +6,10 @@ SIGNOFF ?= signoff
 CONFIG := signoff/gistral.toml
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-CROSSINGS := ss_1v60_0c_high,ss_1v60_70c_low,ss_1v98_0c_low,ff_1v60_70c_low,ff_1v98_0c_high,sf_1v60_0c_high,fs_1v98_70c_low,fs_1v60_0c_high
-CROSSING_BENCHES := function trim tracking supply compliance startup startup_states loop
+CROSSINGS := ss_1v60_0c_high,ss_1v60_70c_low,ss_1v98_0c_low,ff_1v60_70c_low,ff_1v98_0c_high,sf_1v60_0c_high,fs_1v98_70c_low,fs_1v60_0c_high,ff_1v98_m40c_high,ss_1v60_125c_low
+CROSSING_BENCHES := function trim tracking supply compliance startup startup_states brownout restart loop
 CROSSING_NETLIST ?=
 POPULATION_MISSES ?= doc/trim_misses.csv
-empty :=
-space := $(empty) $(empty)
 
 .PHONY: sim test cells layout lef extract check-layout picture plots crossings pytest constants population signoff pending clean
 
@@ -64,8 +62,8 @@ plots: extract
 # a row misses, since rows held at tt alone are judged at every crossing by signoff sim.
 crossings: layout
 	@mkdir -p build
-	-$(SIGNOFF) sim crossings/gistral.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 $(CROSSING_NETLIST) 2>&1 | tee build/crossings.log
-	$(PYTHON) crossings/report.py "build/signoff/gistral.sim.$(subst $(space),+,$(CROSSING_BENCHES))/spec" crossings/gistral.toml doc/crossings.md $(if $(CROSSING_NETLIST),schematic,extracted)
+	-$(SIGNOFF) sim crossings/gistral.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 $(CROSSING_NETLIST) --out build/signoff/crossings 2>&1 | tee build/crossings.log
+	$(PYTHON) crossings/report.py build/signoff/crossings/spec crossings/gistral.toml doc/crossings.md $(if $(CROSSING_NETLIST),schematic,extracted)
 
 pytest: extract
 	$(PYTHON) -m pytest -v tests

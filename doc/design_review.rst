@@ -27,7 +27,7 @@ First review
      - high
      - The start-up senses a replica leg (PMOS on PG under a cascode on PC) and pulls PG down directly, at least 2.5 µA at ss, 0 C, 1.6 V during a fast ramp. It also pulls PC down directly and injects into NG, and releases at 36% of the final current at tt (15 to 75% across the specification's ranges).
      - ``signoff sim signoff/gistral.toml startup --corner C --at ramp=R`` at every corner with both ramps, printing when PG and PC settle within 50 mV; ``startup_states`` from PG and PC at 0 V and at VDD.
-     - On the first start-up, t95 at most 6.71 µs (ss_cold, 1 µs ramp); 0 with the 1 ms ramp, since the outputs are within 5% as the supply passes 1.6 V. From forced initial states, t95 was 1.2 to 14.3 µs (worst ff_hot from 0 V). The pull sizes and the release level were changed later for finding S5, which gives the present figures.
+     - On the first start-up, t95 at most 6.71 µs (ss_cold, 1 µs ramp); 0 with the 1 ms ramp, since the outputs are within 5% as the supply passes 1.6 V. From forced initial states, t95 was 1.2 to 14.3 µs (worst ff_hot from 0 V). The pull sizes and the release level were changed later for finding S5, and the start-up was rebuilt for finding U6, which gives the present figures.
    * - R3
      - The ideal law UT·ln 8 sizes R(16) near 215 kΩ, which gives about 300 nA at tt, and count ratios alone mispredict the trimmed current by 0.6 to 1.3%.
      - medium
@@ -39,7 +39,7 @@ First review
      - medium
      - The 1.6 V instant is computed as ramp·1.6/vdd, the run goes to 250 µs past it, and the final level is the mean of the last 20 µs, flat within 0.5% of the 20 µs before and at least 175 nA. t95 is the last exit from ±5%. No value is printed while any start-up pull-down or injection carries 0.5 nA or more.
      - ``signoff sim signoff/gistral.toml startup --corner tt --at ramp=R,extra_time=1e-4`` for both ramps. The planted fault fault_circuit, a replica leg a tenth of its size, must fail the row startup_from_low.
-     - t95 was 5.2374 µs (1 µs ramp) and 0 (1 ms ramp) both with and without 100 µs more run, on the first start-up. fault_circuit is caught by the faults check of the sign-off run with the core extracted: at tt and ff_hot the start-up still sinks 5.7 to 68 nA from PG and PC at the end of the run, so the bench prints no t95.
+     - t95 was 5.2374 µs (1 µs ramp) and 0 (1 ms ramp) both with and without 100 µs more run, on the first start-up. fault_circuit is caught by the faults check of the sign-off run of 2026-12-26 with the rebuilt start-up: at tt and ff_hot ``enable`` stays at 433 and 440 mV, where the bench now requires under 100 mV, so it prints no t95.
    * - R5
      - ``trim_code(0.25)``, ``trim_code(2.5e-7)``, ``trim_code(250000)`` and ``trim_code(True)`` return code 0 or 31, which a tester could burn into a part.
      - medium
@@ -133,13 +133,13 @@ Second review
      - medium
      - The start-up senses with smaller devices (W/L 0.5/2, twelve copies onto enable), so it releases before PG runs past its final level, and pulls PG more gently (W/L 0.42/9) than PC (0.7/8). The startup bench prints peak_na, peak_ratio and over2x_us.
      - Row startup_overshoot, at most 4 at every corner and both ramps.
-     - Peak 1.55, 1.70 and 2.63 times the final current at tt, ss_cold and ff_hot with the 1 µs ramp, 0.69 µs above twice the final current at ff_hot only. t95 at most 17.05 µs (ss_cold). At the crossings (``make crossings``, extracted core) the peak is at most 3.60 (ff, 1.98 V, 0 C, high) and t95 at most 17.75 µs.
+     - With the start-up rebuilt for finding U6 (sign-off run of 2026-12-26, three leaves extracted): peak 1.63, 1.78 and 1.43 times the final current at tt, ss_cold and ff_hot with the 1 µs ramp, at most 1.004 with the 1 ms ramp, and t95 at most 25.35 µs (ss_cold). The sizes named in the fix were those of the first start-up, whose peak on the extracted leaves was 2.90 (tt).
    * - S6
      - No row read ``startup_states``, so a core that stayed off from PG and PC at VDD would have passed.
      - medium
      - Own rows hold t95 from either forced state to at most 50 µs at every corner, and 20 fixed-seed mismatch samples at tt must each start with both ramps.
      - Rows startup_from_low, startup_from_high and startup_mismatch.
-     - 12.70 µs from 0 V and 10.55 µs from VDD (both ff_hot). All 40 mismatch runs start, worst 8.16 µs.
+     - With the rebuilt start-up (sign-off run of 2026-12-26): 10.69 µs from 0 V (ff_hot) and 23.04 µs from VDD (ss_cold). All 40 mismatch runs start, worst 19.85 µs.
    * - S7
      - The trim routine takes currents that no code can centre, and only a flag says so.
      - low
@@ -231,9 +231,9 @@ The third review measured the landed macro (core extracted, casbias and start-up
    * - T11
      - Extended rows with ``at = {temp = ...}`` keep each corner's resistors and never run the worst start-up cases.
      - high
-     - Open: the extended configuration comes with the sinks and the extended range.
-     - None yet; listed in ``signoff/pending``.
-     - Open.
+     - ``signoff/gistral_extended.toml`` includes the locked corners ss at 1.6 V and ff at 1.98 V, each at −40 C with resistors high and at 125 C with resistors low, and holds its own ``ext_*`` rows there on the same extracted leaves. The two hardest of them were added to ``make crossings`` too.
+     - ``signoff run signoff/gistral_extended.toml``; ``make crossings``.
+     - SIGNOFF PASS (run of 2026-12-26): start-up t95 at most 28.35 µs, power-up peak at most 2.44, forced-high peak 2.18, brown-out recovery at most 29.13 µs and peak 2.74, restart 26.06 µs and 2.48, function 176.21 nA, tracking 1.53%, supply 0.102%, compliance 0.076%, quiescent 1.203 µA, model 0.345%.
    * - T12
      - Once the start-up is drawn, a fault that patches only its netlist no longer reaches the simulation.
      - high
@@ -257,4 +257,150 @@ The third review measured the landed macro (core extracted, casbias and start-up
      - medium
      - Open: the sinks come with the next step, which records the macro's new area.
      - None yet; listed in ``signoff/pending``.
+     - Open.
+
+Fourth review
+-------------
+
+The fourth review ran the drawn macro as an integrator would, on scratch testbenches that are not part of the project, placed it in a small wrapper through the kit's stock OpenROAD flow, and reviewed the plan's second current range by reading and on scratch copies of the schematic. Results below are from ``signoff run`` of ``signoff/gistral.toml``, ``signoff/gistral_extended.toml`` and ``signoff/gistral_macro.toml`` of 2026-12-26 on the three extracted leaves, unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 20 20 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run or test
+     - Result now
+   * - U1
+     - The range ratio with the halves of the trim network in parallel is 4.200, not 4, and the model's K_eff law mispredicts it.
+     - high
+     - Open: comes with the second current range (three of one MN2 unit's fingers switched off in range 1, and a fitted range ratio in the model).
+     - None yet; listed in ``signoff/pending`` as current_range.
+     - Open.
+   * - U2
+     - The planned range fault (the series link's gate polarity) would not be caught by a floor row.
+     - high
+     - Open: comes with the second current range (HB's parallel link left unconnected instead).
+     - None yet; listed in ``signoff/pending`` as current_range.
+     - Open.
+   * - U3
+     - A plain pull-down on RANGE has no sizing window between holding an undriven pin low and drawing under 10 nA when it is driven high.
+     - high
+     - Open: comes with the second current range (a keeper and a weak pull-down).
+     - None yet; listed in ``signoff/pending`` as current_range.
+     - Open.
+   * - U4
+     - A slow RANGE edge ties RT to VSS through all three links while the inverter sits mid-rail.
+     - medium
+     - Open: comes with the second current range (a range-switch row with 10 ns and 10 µs edges).
+     - None yet; listed in ``signoff/pending`` as current_range.
+     - Open.
+   * - U5
+     - The response to a 100 mV supply step is not characterised.
+     - low
+     - Open: a stretch row of the macro configuration comes with the second current range.
+     - None yet; listed in ``signoff/pending`` as current_range.
+     - Open.
+   * - U6
+     - The start-up has the thinnest margin of the macro: a power-up peak of 3.92 at a crossing, one overshoot after a late release, and a release at a sixteenth of the final current in a 1 µA range.
+     - medium
+     - The start-up is rebuilt around current-limited pulls (design notes, "Start-up: restarts that the first start-up did not bound" and the entries after it). Its PG pull follows the core's own PTAT-over-R current, 1.6 to 2.9 times the final leg current at every corner, so every peak is bounded whatever the range, and it lets go only once the replica and the core's NMOS side both conduct.
+     - Rows startup_overshoot, startup_from_high_peak, brownout_peak and restart_peak; ``ext_*`` start-up rows; ``make crossings``; range-1 start-up rows come with the second current range.
+     - Power-up peak at most 1.78 (ss_cold) and 2.44 over the extended corners; the largest peak of any restart 2.10 (tt, brown-out) and 2.74 over the extended corners. At the ten crossings of ``make crossings`` (2026-12-26, extracted leaves) the largest peak is 2.74 and the slowest t95 32.39 µs (sf, 1.6 V, 0 C, resistors high).
+   * - U7
+     - The macro's supplies are only on met3, which the platform's macro power grid (met4 to met5) never reaches.
+     - high
+     - Open: comes with the macro's repair for a chip team's flow.
+     - None yet; listed in ``signoff/pending`` as flow_integration.
+     - Open.
+   * - U8
+     - With no Liberty for the macro the resizer buffers the analog outputs.
+     - high
+     - Open: comes with the macro's repair for a chip team's flow.
+     - None yet; listed in ``signoff/pending`` as flow_integration.
+     - Open.
+   * - U9
+     - The output pins force side-by-side analog routes.
+     - medium
+     - Open: comes with the macro's repair for a chip team's flow.
+     - None yet; listed in ``signoff/pending`` as flow_integration.
+     - Open.
+   * - U10
+     - Pins sit off the routing grid and the size off the site grid.
+     - low
+     - Open: comes with the macro's repair for a chip team's flow.
+     - None yet; listed in ``signoff/pending`` as flow_integration.
+     - Open.
+   * - U11
+     - The LEF abstract leaves 39 small pieces of metal outside its pins and obstructions, and the sign-off's LEF check passes it.
+     - low
+     - Open: comes with the macro's repair for a chip team's flow.
+     - None yet; listed in ``signoff/pending`` as flow_integration.
+     - Open.
+   * - U12
+     - ``make sim``, the README's main command, fails in a fresh clone with only make's error, because nothing has drawn the layouts that its rows simulate.
+     - medium
+     - ``make sim`` draws the layouts first and prints the log with a reason when the run fails or prints no currents, and ``.ci/run`` runs it before ``make test``.
+     - ``.ci/run`` on a clean clone.
+     - Printed the four output currents in the clean clone of the CI run given in the README.
+   * - U13
+     - A short outage to 0 V with a 1 µs return peaked at 6.18 times the final current at tt.
+     - high
+     - The start-up is rebuilt so that every restart is bounded (see U6), and a brown-out testbench judges dips to 0, 0.6, 1.0 and 1.3 V held 10 µs and 300 µs at every corner and at the extended corners.
+     - Rows brownout_recovery, brownout_peak and brownout_shift; ext_brownout_recovery and ext_brownout_peak.
+     - Recovery at most 26.20 µs (ss_cold, 0 V for 300 µs), peak at most 2.10 (tt, 1.0 V for 10 µs), shift 0.000% at every dip; over the extended corners 29.13 µs and 2.74.
+   * - U14
+     - The forced-high start-up reached 486 times its final current at tt, which no row read.
+     - medium
+     - The startup_states testbench prints the peak after each release, and own rows hold the release from VDD to at most 4.
+     - Rows startup_from_high_peak and ext_startup_from_high_peak.
+     - 1.67 (ss_cold) and 2.18 over the extended corners.
+
+Fifth review
+------------
+
+The fifth review read the plan's power-down and per-output enables and ran scratch copies of the extracted leaves with the power-down switches, the start-up's clamp and an in-leg enable switch added. Only its first finding is answered by this macro, through the start-up's restart input; the others come with the power-down.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 20 20 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run or test
+     - Result now
+   * - V1
+     - The restart after a power-down peaked at 7 to 9.5 times the final current, because ``enable`` rose slowly through its pull-up stack and its pulls then carried PG past its final level.
+     - high
+     - The start-up keeps one input, HOLD, that clamps both pull nodes and cuts both pull-ups at the foot of their stacks, so the stacks stay charged and lift their nodes at once on release, and the bounded pulls of U6 restart the core. The pd_release row comes with the power-down.
+     - Rows restart and restart_peak (``benches/restart.sp``, the power-down emulated by testbench transistors on PG, PC, NG and NC), and ext_restart and ext_restart_peak.
+     - t95 at most 22.95 µs and peak at most 1.74 (ss_cold); 26.06 µs and 2.48 over the extended corners.
+   * - V2
+     - Enabling one output pair moves the others by 5.5% through the unit's gate-drain charge onto PG.
+     - high
+     - Open: comes with the power-down and enables.
+     - None yet; listed in ``signoff/pending`` as power_down.
+     - Open.
+   * - V3
+     - Minimum-length pfets leak nanoamps when off.
+     - high
+     - Open: comes with the power-down and enables.
+     - None yet; listed in ``signoff/pending`` as power_down.
+     - Open.
+   * - V4
+     - The planned power-down fault is caught at one corner only.
+     - medium
+     - Open: comes with the power-down and enables.
+     - None yet; listed in ``signoff/pending`` as power_down.
+     - Open.
+   * - V5
+     - The disabled-output row could read the load's discharge.
+     - low
+     - Open: comes with the power-down and enables.
+     - None yet; listed in ``signoff/pending`` as power_down.
      - Open.

@@ -1,8 +1,8 @@
 # Gistral bias macro datasheet
 
-Gistral sources four currents of 250 nA from one SKY130 hard macro. A weak-inversion beta-multiplier core sets a current proportional to absolute temperature over the resistance of a res_high_po network, so a front end that you bias from it keeps its transconductance over temperature. You trim the network once on the tester with a 5-bit code, and a weak-inversion PMOS mirror with cascodes copies the current to the four outputs, whose drain-source voltages are held equal to the core's own. The macro runs from 1.6 to 1.98 V and 0 to 70 C.
+Gistral sources four currents of 250 nA from one SKY130 hard macro. A weak-inversion beta-multiplier core sets a current proportional to absolute temperature over the resistance of a res_high_po network, so a front end that you bias from it keeps its transconductance over temperature. You trim the network once on the tester with a 5-bit code, and a weak-inversion PMOS mirror with cascodes copies the current to the four outputs, whose drain-source voltages are held equal to the core's own. The macro is specified from 1.6 to 1.98 V and 0 to 70 C, and characterised from −40 to 125 C.
 
-Every figure below names its source. "Sign-off run" is `signoff run signoff/gistral.toml` of 2026-12-25, in which the core (reference, trim network and mirror), the cascode bias and the start-up are their extracted layouts with capacitance. "Macro sign-off run" is `signoff run signoff/gistral_macro.toml` of the same day, which extracts the whole drawn macro as one cell. "Plots" is `make plots` of 2026-12-25 at tt on the three extracted leaves. "Model" is the Python model with the constants fitted from the model testbench. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 70 C, low).
+Every figure below names its source. "Sign-off run" is `signoff run signoff/gistral.toml` of 2026-12-26, in which the core (reference, trim network and mirror), the cascode bias and the start-up are their extracted layouts with capacitance. "Extended sign-off run" is `signoff run signoff/gistral_extended.toml` of the same day on the same leaves, at ss, 1.6 V and ff, 1.98 V, each at −40 C with resistors high and at 125 C with resistors low. "Macro sign-off run" is `signoff run signoff/gistral_macro.toml` of the same day, which extracts the whole drawn macro as one cell. "Plots" is `make plots` of 2026-12-26 at tt on the three extracted leaves. "Model" is the Python model with the constants fitted from the model testbench. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 70 C, low).
 
 ## Pins
 
@@ -21,11 +21,19 @@ Every output was simulated into the next stage that the macro is meant for, an n
 
 ## Operation
 
-At power-up the start-up circuit pulls the mirror gates PG and PC down until the core's replica leg carries current, then releases them. The outputs reach 95% of their final current within 11.6 µs of the supply reaching 1.6 V at every corner (sign-off run, worst at ss_cold with a 1 µs ramp), within 11.5 µs at tt, within 11.4 µs with the whole macro extracted (macro sign-off run), and within 19.8 µs at the slowest crossing of the ranges, ss at 1.6 V, 70 C, resistors low (`make crossings`). The core has a second, zero-current state, and the start-up must leave it from every state. It does so from PG and PC forced to 0 V and to VDD, and in all 20 mismatch samples at tt with both ramps.
+At power-up the start-up circuit pulls PC to VSS and, once PC is low enough for the cascodes, pulls PG down with a current that follows the core's own, 1.6 to 2.9 times the final leg current at every corner. The leg feeding PG clamps it where that leg carries the pull, so no output can run far past its final current. The start-up lets go as its replica leg, a twentieth of an output leg, takes its pull-up current over, and only once the core's NMOS side conducts. The outputs reach 95% of their final current within 25.4 µs of the supply reaching 1.6 V at every corner (sign-off run, worst at ss_cold with a 1 µs ramp), within 25.6 µs with the whole macro extracted (macro sign-off run), and within 28.4 µs from −40 to 125 C (extended sign-off run, ss, 1.6 V, −40 C). The core has a second, zero-current state, and the start-up leaves it from every state: PG and PC forced to 0 V or to VDD, all 20 mismatch samples at tt with both ramps, and every restart below.
 
-With a 1 µs ramp each output first carries a surge while the supply rises, capacitive current from the rising supply that ends with the ramp. The outputs then stay near zero until the core starts, about 8 µs later at tt, and overshoot once as the start-up releases (plot below). The largest single output reaches 2.90 times its final current at tt, 1.78 times at ss_cold and 1.94 times at ff_hot (sign-off run), 2.84 times at tt with the whole macro extracted (macro sign-off run), 3.38 times in the slowest of 20 mismatch samples at tt, and at most 3.92 times at the crossing ff, 1.98 V, 0 C, resistors high (`make crossings`). At tt the mean output stays above twice its final current for 0.86 µs. A front end biased from the outputs sees up to 4 times its bias current for about 2 µs at power-up. With a 1 ms ramp the peak is within 9.0% of the final current.
+With a 1 µs ramp each output first carries a surge while the supply rises, capacitive current through its own capacitance to VDD that ends with the ramp, then the core starts (plot below). The largest single output reaches 1.78 times its final current at worst over the three corners (sign-off run, ss_cold), 2.44 times from −40 to 125 C (extended sign-off run, ff, 1.98 V, −40 C, where the ramp's own surge against the smallest core current sets it), and at most 1.01 times with a 1 ms ramp.
 
-The current is close to (kT/q)·ln(K_eff)/R. It rises by 19% from 0 to 70 C at a fixed code (233.9 nA to 281.9 nA at code 16, tt, plots), while I·R/T stays within 0.462% of its 27 C value over the same range (sign-off run).
+### Restarts
+
+The macro restarts by itself from a supply dip. After a dip from VDD to 0, 0.6, 1.0 or 1.3 V, held for 10 µs or 300 µs, with 1 µs edges, the output mean is back within 5% of its level before the dip within 26.2 µs of the supply's return (sign-off run, ss_cold, dip to 0 V for 300 µs) and within 29.1 µs from −40 to 125 C (extended sign-off run). The largest single output reaches 2.10 times its level before the dip (tt, dip to 1.0 V) and 2.74 times from −40 to 125 C (ff, 1.98 V, −40 C), mostly the capacitive surge of the 1 µs return, and the settled level is the same as before the dip to the testbench's resolution of about 10⁻⁴ %. A dip to 1.0 or 1.3 V recovers within 3.6 µs (4.8 µs from −40 to 125 C), since the core keeps running through it.
+
+![Outputs through a supply dip](plot_brownout.png)
+
+Released from PG and PC held at VDD with the supply up, the core starts within 23.0 µs with the largest output at 1.67 times its final current (sign-off run, ss_cold), and at 2.18 times from −40 to 125 C. The start-up has a restart input, tied inactive inside the macro, for a later power-down: with the power-down emulated by testbench transistors that hold PG and PC at VDD and NG and NC at VSS, the core restarts within 22.9 µs of its release with the largest output at 1.74 times its final current (sign-off run, ss_cold), and within 26.1 µs and 2.48 times from −40 to 125 C.
+
+The current is close to (kT/q)·ln(K_eff)/R. It rises by 19% from 0 to 70 C at a fixed code (233.9 nA to 281.9 nA at code 16, tt, plots), while I·R/T stays within 0.452% of its 27 C value over the same range (sign-off run) and within 1.53% from −40 to 125 C (extended sign-off run).
 
 ## Trim on the tester
 
@@ -45,42 +53,51 @@ The command prints every part whose predicted current lies outside 242.5 to 257.
 
 The routine picks the code whose predicted current is nearest 250 nA. The prediction scales the code-16 current by the ratio of resistor counts, R(16)/R(code) with R(code) = 53 + 31 − code units, and corrects it for the core's K_eff, which grows with the current. On the extracted leaves the correction brings the prediction error from code 16 to code 0 from 0.65% to 0.08%, and to code 31 from −0.76% to 0.07% (model testbench at tt).
 
-A population of 1000 parts, drawn from the process spread and the mismatch statistics and trimmed in the model as above, lands entirely inside the window: 247.68 to 252.25 nA after trim, from 219.46 to 301.12 nA at code 16 (`python -m gistral.population`, seed 20261225). Its misses file `doc/trim_misses.csv` lists none.
+A population of 1000 parts, drawn from the process spread and the mismatch statistics and trimmed in the model as above, lands entirely inside the window: 247.69 to 252.26 nA after trim, from 219.46 to 301.14 nA at code 16 (`python -m gistral.population` of 2026-12-26, seed 20261225). Its misses file `doc/trim_misses.csv` lists none.
 
 ## Electrical characteristics
 
-VDD 1.6 to 1.98 V and 0 to 70 C unless a row says otherwise. "Extracted" is the sign-off run, and "macro" the macro sign-off run.
+VDD 1.6 to 1.98 V and 0 to 70 C unless a row says otherwise. "Extracted" is the sign-off run, "extended" the extended sign-off run, and "macro" the macro sign-off run.
 
-| Parameter | Conditions | Min | Typ | Max | Unit | Source |
-|---|---|---|---|---|---|---|
-| Mean output after trim | 27 C, 1.8 V, one trim from the tied mean | 249.18 (tt) | 249.18 (tt) | 251.98 (ss_cold) | nA | extracted, row trimmed_mean |
-| Mean output after trim, with mismatch | tt, 27 C, 1.8 V, 10 samples | 247.86 | | 251.84 | nA | extracted, row trimmed_mean_mismatch |
-| Output at code 16, untrimmed | each corner's own supply and temperature, smallest output | 208.24 (ss_cold) | 253.02 (tt, mean) | 326.04 (ff_hot) | nA | extracted, rows function_typical and function_corners; macro, row macro_function, the same |
-| Change of I·R/T, 0 to 70 C | every corner | | 0.457 (tt) | 0.462 (ff_hot) | % | extracted, row gm_tracking |
-| Supply sensitivity, 1.6 to 1.98 V | 0, 27 and 70 C | | 0.064 (tt, 27 C) | 0.075 (ff_hot, 0 C) | % | extracted, row supply_sensitivity |
-| Output change, node 0 V to VDD − 0.4 V | every corner | | 0.048 (tt) | 0.051 (ff_hot) | % | extracted, row compliance |
-| Output mismatch, (IOUT1 − IOUT2) over the mean, 3σ | tt, 50 samples, untrimmed | −3.31 | | 3.20 | % | extracted, row matching |
-| Output mismatch, pair, 3σ | tt | | 3.20 | | % | model, sqrt(2)·(gm/ID)·A_VT/sqrt(W·L) |
-| Start-up, t95 after VDD reaches 1.6 V | 1 µs ramp | | 11.46 (tt) | 11.58 (ss_cold) | µs | extracted, row startup |
-| Start-up, t95, whole macro extracted | 1 µs ramp | | 11.38 (tt) | 11.38 (tt) | µs | macro, row macro_startup |
-| Power-up peak over final current | 1 µs ramp | 1.78 (ss_cold) | 2.90 (tt) | 2.90 (tt) | | extracted, row startup_overshoot |
-| Power-up peak, whole macro extracted | 1 µs ramp | 1.78 (ss_cold) | 2.84 (tt) | 2.84 (tt) | | macro, row macro_startup_overshoot |
-| Quiescent current, outputs excluded | tt, 1.8 V, 27 C | | 0.699 | | µA | extracted, row quiescent |
-| Integrated output noise, 0.1 Hz to 10 kHz | each corner, trimmed | 0.027 (ss_cold) | 0.029 (tt) | 0.031 (ff_hot) | % of 250 nA | extracted, row noise, from .noise |
-| Output noise density | tt, 1 Hz / 1 kHz | | 10.1 / 0.74 | | pA/√Hz | plots, from .noise |
-| Trim step | tt, between adjacent codes | 1.24 | | 1.94 | % | plots |
-| Code-16 current that can be centred | 27 C, 1.8 V | 187.8 | | 320.3 | nA | trim routine with the tt constants |
-| Peak gain of the core's loop | every corner | | −9.46 (tt) | −9.46 (ff_hot) | dB | extracted, row stability |
-| Output ripple for 10 mV on VDD, 1 kHz | every corner | 0.0115 (ff_hot) | 0.0120 (tt) | 0.0126 (ss_cold) | % of 250 nA | macro, row supply_ripple_1k |
-| Output ripple for 10 mV on VDD, 100 kHz | every corner | 0.927 (ss_cold) | 0.933 (tt) | 0.945 (ff_hot) | % of 250 nA | macro, stretch row supply_ripple_100k |
-| Output ripple for 10 mV on VDD, 1 MHz | every corner | 4.38 (ff_hot) | 4.61 (tt) | 4.86 (ss_cold) | % of 250 nA | macro, stretch row supply_ripple_1meg |
-| Move of another output from 1 µs after one output's 100 ns step | 0.6 V to VDD − 0.4 V | 0.105 (ss_cold) | 0.134 (tt) | 0.179 (ff_hot) | % | macro, stretch row output_crosstalk |
+| Parameter | Conditions | Min | Typ | Max | −40 to 125 C | Unit | Source |
+|---|---|---|---|---|---|---|---|
+| Mean output after trim | 27 C, 1.8 V, one trim from the tied mean | 249.19 (tt) | 249.19 (tt) | 251.99 (ss_cold) | | nA | extracted, row trimmed_mean |
+| Mean output after trim, with mismatch | tt, 27 C, 1.8 V, 10 samples | 247.87 | | 251.84 | | nA | extracted, row trimmed_mean_mismatch |
+| Output at code 16, untrimmed | each corner's own supply and temperature, smallest output | 208.25 (ss_cold) | 253.03 (tt, mean) | 326.08 (ff_hot) | 176.21 to 381.33 | nA | extracted, rows function_typical and function_corners; macro, row macro_function, the same; extended, row ext_function |
+| Change of I·R/T from its 27 C value | every corner, over 0 to 70 C (over −40 to 125 C in the last column) | | 0.450 (tt) | 0.452 (ff_hot) | 1.53 (ss, 125 C) | % | extracted, row gm_tracking; extended, row ext_tracking |
+| Supply sensitivity, 1.6 to 1.98 V | 0, 27 and 70 C (−40, 27 and 125 C in the last column) | | 0.065 (tt, 27 C) | 0.075 (ff_hot, 0 C) | 0.102 (ff, −40 C) | % | extracted, row supply_sensitivity; extended, row ext_supply |
+| Output change, node 0 V to VDD − 0.4 V | every corner | | 0.048 (tt) | 0.051 (ff_hot) | 0.076 (ff, −40 C) | % | extracted, row compliance; extended, row ext_compliance |
+| Output mismatch, (IOUT1 − IOUT2) over the mean, 3σ | tt, 50 samples, untrimmed | −3.31 | | 3.20 | | % | extracted, row matching |
+| Output mismatch, pair, 3σ | tt | | 3.20 | | | % | model, sqrt(2)·(gm/ID)·A_VT/sqrt(W·L) |
+| Start-up, t95 after VDD reaches 1.6 V | 1 µs ramp | | 19.41 (tt) | 25.35 (ss_cold) | 28.35 (ss, −40 C) | µs | extracted, row startup; extended, row ext_startup |
+| Start-up, t95, whole macro extracted | 1 µs ramp | | 19.51 (tt) | 25.56 (ss_cold) | | µs | macro, row macro_startup |
+| Power-up peak over final current | 1 µs ramp | 1.43 (ff_hot) | 1.63 (tt) | 1.78 (ss_cold) | 2.44 (ff, −40 C) | | extracted, row startup_overshoot; extended, row ext_startup_peak |
+| Power-up peak, whole macro extracted | 1 µs ramp | 1.43 (ff_hot) | 1.63 (tt) | 1.78 (ss_cold) | | | macro, row macro_startup_overshoot |
+| Recovery after a supply dip, back within 5% | dips to 0, 0.6, 1.0 and 1.3 V, 10 and 300 µs, 1 µs edges | 2.25 (ff_hot, 1.3 V) | 19.19 (tt, 0 V for 300 µs) | 26.20 (ss_cold, 0 V for 300 µs) | 29.13 (ss, −40 C, 0 V for 300 µs) | µs | extracted, row brownout_recovery; extended, row ext_brownout_recovery |
+| Peak after a supply dip over the level before it | the same dips | 1.05 (ss_cold) | 2.03 (tt, 0 V for 300 µs) | 2.10 (tt, 1.0 V for 10 µs) | 2.74 (ff, −40 C, 1.0 V) | | extracted, row brownout_peak; extended, row ext_brownout_peak |
+| Start from PG and PC held at VDD, t95 / peak over final | supply up | | 18.41 / 1.63 (tt) | 23.04 / 1.67 (ss_cold) | 2.18 peak (ff, −40 C) | µs / | extracted, rows startup_from_high and startup_from_high_peak; extended, row ext_startup_from_high_peak |
+| Restart through the restart input, t95 / peak over final | power-down emulated by testbench transistors | | 17.91 / 1.72 (tt) | 22.95 / 1.74 (ss_cold) | 26.06 / 2.48 | µs / | extracted, rows restart and restart_peak; extended, rows ext_restart and ext_restart_peak |
+| Quiescent current, outputs excluded | tt, 1.8 V, 27 C (each extended corner's own in the last column) | | 0.816 | | 0.556 to 1.203 | µA | extracted, row quiescent; extended, row ext_quiescent |
+| Integrated output noise, 0.1 Hz to 10 kHz | each corner, trimmed | 0.027 (ss_cold) | 0.029 (tt) | 0.031 (ff_hot) | | % of 250 nA | extracted, row noise, from .noise |
+| Output noise density | tt, 1 Hz / 1 kHz | | 10.1 / 0.74 | | | pA/√Hz | plots, from .noise |
+| Trim step | tt, between adjacent codes | 1.24 | | 1.94 | | % | plots |
+| Code-16 current that can be centred | 27 C, 1.8 V | 187.8 | | 320.3 | | nA | trim routine with the tt constants |
+| Model error, trimmed part at the corner's own supply and temperature | every corner | 0.023 (tt) | | 0.180 (ff_hot) | 0.345 (ss, 125 C) | % | extracted, row model_agreement; extended, row ext_model_agreement |
+| Peak gain of the core's loop | every corner | | −9.46 (tt) | −9.46 (ff_hot) | | dB | extracted, row stability |
+| Output ripple for 10 mV on VDD, 1 kHz | every corner | 0.0120 (ff_hot) | 0.0126 (tt) | 0.0133 (ss_cold) | | % of 250 nA | macro, row supply_ripple_1k |
+| Output ripple for 10 mV on VDD, 100 kHz | every corner | 0.948 (ss_cold) | 0.954 (tt) | 0.966 (ff_hot) | | % of 250 nA | macro, stretch row supply_ripple_100k |
+| Output ripple for 10 mV on VDD, 1 MHz | every corner | 4.38 (ff_hot) | 4.60 (tt) | 4.84 (ss_cold) | | % of 250 nA | macro, stretch row supply_ripple_1meg |
+| Move of another output from 1 µs after one output's 100 ns step | 0.6 V to VDD − 0.4 V | 0.101 (ss_cold) | 0.129 (tt) | 0.158 (ff_hot) | | % | macro, stretch row output_crosstalk |
+
+The last column is the extended sign-off run's range or worst over its four corners. A blank cell there was not characterised over the extended range.
 
 About 13% of the integrated noise power comes from the res_high_po network and the rest from the transistors, and flicker noise makes up 32% of the total (model testbench, tt).
 
 ## Curves
 
 ![Current against temperature, extracted leaves and model](plot_temperature.png)
+
+![Current and I·R/T against temperature from −40 to 125 C, extracted leaves and model](plot_temperature_ext.png)
 
 ![Current against supply](plot_supply.png)
 
@@ -100,32 +117,35 @@ Every plot is generated by its script in `doc/plots/` (`make plots`), and the po
 
 For system simulation, `gistral.model.current_na(temp_c, vdd, code, parameters)` gives
 
-I(T, VDD, code) = (kT/q)·ln(K_eff(I))/R(T, code)·(1 + s·(VDD − 1.8 V))
+I(T, VDD, code) = (kT/q)·ln(K_eff(I)·θ(T))/R(T, code)·(1 + s·(VDD − 1.8 V))
 
-with R(T, code) = R_unit(T)·(53 + 31 − code) + R_switch and K_eff(I) = K_eff,0·(1 + a·(I − 250 nA)/250 nA). The model testbench fits these parameters at every corner from runs of the network alone over temperature, the macro at codes 0, 16 and 31, and the macro at both supply ends, all at 27 C and 1.8 V. `python/gen_constants.py` writes the fitted constants of the three corners to `python/gistral/constants.py`.
+with R(T, code) = R_unit(T)·(53 + 31 − code) + R_switch, K_eff(I) = K_eff,0·(1 + a·(I − 250 nA)/250 nA) and θ(T) = 1 + b·(T − 27 C) + c·(T − 27 C)². The model testbench fits these parameters at every corner from runs of the network alone from −43 to 127 C, the macro at codes 0, 16 and 31 at 27 C and 1.8 V, the macro at both supply ends, and the macro at code 16 and 1.8 V at −40 and 125 C for b and c. `python/gen_constants.py` writes the fitted constants of the three corners to `python/gistral/constants.py`.
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| R_unit at 27 C (Ω) | 3728.35 | 4173.77 | 3237.61 |
-| R_unit first-order coefficient (ppm/K) | 451.6 | 452.0 | 450.4 |
+| R_unit at 27 C (Ω) | 3729.16 | 4174.76 | 3238.24 |
+| R_unit first-order coefficient (ppm/K) | 448.7 | 448.9 | 447.9 |
+| R_unit second-order coefficient (ppm/K²) | 0.937 | 0.925 | 0.950 |
 | R_switch (Ω) | 56.4 | 61.1 | 51.0 |
-| K_eff,0 | 11.925 | 11.937 | 11.923 |
-| a | 0.0712 | 0.0769 | 0.0644 |
-| s (%/V) | 0.167 | 0.160 | 0.174 |
+| K_eff,0 | 11.932 | 11.945 | 11.930 |
+| a | 0.0711 | 0.0769 | 0.0644 |
+| b (ppm/K) | −489.7 | −463.8 | −522.2 |
+| c (ppm/K²) | 4.09 | 4.15 | 4.05 |
+| s (%/V) | 0.170 | 0.162 | 0.176 |
 
 The output noise density is S(f) = white + flicker/f^γ, fitted to the `.noise` spectrum of IOUT1 (`gistral.model.noise_density`). At tt the white floor is 0.598 pA/√Hz, the flicker term 9.99 pA/√Hz at 1 Hz and γ 0.917, and its integral from 0.1 Hz to 10 kHz is within 0.24% of the `.noise` total (model testbench).
 
-A part trimmed at 27 C and 1.8 V and then taken to the corner's own supply and temperature is predicted within 0.02% at tt, 0.71% at ss_cold (0 C) and 0.79% at ff_hot (70 C), against at most 2% (sign-off run, row model_agreement). The errors come from temperature rather than process: at tt the same model is 0.72% low at 0 C and 0.77% high at 70 C (plots), because it holds K_eff constant while the transistors' I·R/T departs slightly from a constant.
+A part trimmed at 27 C and 1.8 V and then taken to the corner's own supply and temperature is predicted within 0.02% at tt, 0.07% at ss_cold (0 C) and 0.18% at ff_hot (70 C), against at most 2% (sign-off run, row model_agreement), and within 0.35% at the four extended corners (extended sign-off run, row ext_model_agreement, worst at ss, 1.6 V, 125 C). θ(T) carries the small departure of the transistors' I·R/T from a constant; without it the model was about 2.1% low at −40 C.
 
 ## Supply ripple and crosstalk
 
-A 10 mV ripple on VDD moves every output by 0.0126% of 250 nA at 1 kHz at worst, against the macro's own limit of 0.1%. The ripple rises with frequency to 0.95% at 100 kHz and 4.9% at 1 MHz, over the stretch goals of 0.5% and 2% (macro sign-off run, worst corners ff_hot and ss_cold). PG and PC follow the supply closely, V(VDD) − V(PG) moving by only 0.17 to 0.22 mV and V(VDD) − V(PC) by 0.56 to 0.77 mV per 10 mV at 100 kHz and 1 MHz. The rise comes through each output's own capacitance to VDD, about 190 fF of cascode drain junction in the VDD well, overlap and wire (including the VDD shields beside every output trunk), into the next stage's 1 pF. Decoupling PG and PC cannot remove it. If your front end needs better rejection above 10 kHz, filter VDD or add capacitance at the front end's own bias node.
+A 10 mV ripple on VDD moves every output by 0.0133% of 250 nA at 1 kHz at worst, against the macro's own limit of 0.1%. The ripple rises with frequency to 0.97% at 100 kHz and 4.8% at 1 MHz, over the stretch goals of 0.5% and 2% (macro sign-off run, worst corners ff_hot and ss_cold). PG and PC follow the supply closely, V(VDD) − V(PG) moving by only 0.18 to 0.26 mV and V(VDD) − V(PC) by 0.58 to 0.79 mV per 10 mV at 100 kHz and 1 MHz. The rise comes through each output's own capacitance to VDD, about 190 fF of cascode drain junction in the VDD well, overlap and wire (including the VDD shields beside every output trunk), into the next stage's 1 pF. Decoupling PG and PC cannot remove it. If your front end needs better rejection above 10 kHz, filter VDD or add capacitance at the front end's own bias node.
 
 ![Output ripple against frequency for 10 mV on VDD](plot_ripple.png)
 
 The ripple plot is an AC run at tt on the three extracted leaves under the schematic top level (plots).
 
-When one output steps from 0.6 V to VDD − 0.4 V in 100 ns with the others held at 0.6 V, the others move by up to 4.7% 0.1 µs after the edge and by at most 0.18% from 1 µs after it, against a stretch goal of 1%. They are back within 0.1% after 6.8 to 8.1 µs, and the net charge coupled into each is under 0.6 fC (macro sign-off run, IOUT1 and then IOUT3 stepped). VDD shield tracks between the output trunks keep the outputs off each other and off the bias trunks; what remains is PC lifted through the stepped output's cascode.
+When one output steps from 0.6 V to VDD − 0.4 V in 100 ns with the others held at 0.6 V, the others move by up to 4.7% 0.1 µs after the edge and by at most 0.16% from 1 µs after it, against a stretch goal of 1%. They are back within 0.1% after 6.3 to 8.0 µs, and the net charge coupled into each is under 0.6 fC (macro sign-off run, IOUT1 and then IOUT3 stepped). VDD shield tracks between the output trunks keep the outputs off each other and off the bias trunks; what remains is PC lifted through the stepped output's cascode.
 
 ## Placement
 
@@ -151,9 +171,9 @@ Each output trunk runs between two VDD shield tracks up to the right edge. Keep 
 
 ## Limits and open items
 
-Every row of the specification is met in the sign-off run at every corner, including both stretch rows (I·R/T within 2%, and noise under 0.1% of 250 nA), and every row of the macro sign-off run is met except two stretch goals, the supply ripple at 100 kHz (0.95% against 0.5%) and at 1 MHz (4.9% against 2%), which gate nothing. The open items, which `signoff/pending` lists:
+Every row of the specification is met in the sign-off run at every corner, including both stretch rows (I·R/T within 2%, and noise under 0.1% of 250 nA), every row of the extended sign-off run is met at its four corners, and every row of the macro sign-off run is met except two stretch goals, the supply ripple at 100 kHz (0.97% against 0.5%) and at 1 MHz (4.8% against 2%), which gate nothing. The open items, which `signoff/pending` lists:
 
 - The sign-off command's check that a testbench uses each parameter does not read a brace expression with spaces, so the testbenches write none. This is a fault of the command, not of the macro.
 - The sign-off runs no antenna rules. Each trim pin carries an n-diode, and every other pin reaches diffusion (the output cascodes' drains and the supply taps).
 
-The macro sources only. Sinking outputs, a second current range and a wider temperature range are not built.
+The macro sources only. Sinking outputs, a second current range, a power-down with per-output enables and the repair of the abstract for a digital flow are not built. The start-up's restart input is kept for the power-down and tied inactive inside the macro.

@@ -178,3 +178,11 @@ The start-up testbenches refused an end state with `enable` over 200 mV, where e
 ## Extended range: the testbenches' floor at −40 C
 
 The start-up testbenches refuse a final level under 175 nA, the specified range's floor. At ff, 1.98 V, −40 C, resistors high the core gives 176.2 nA, 1.2 nA above it. The floor is now a testbench parameter, 175 nA by default, and the extended configuration sets it to 150 nA, its own function limit, in every start-up, forced-state, brown-out and restart row.
+
+## Layout: the redrawn start-up
+
+The start-up leaf is now 93.70 by 33.52 µm and still fits its slot above the trim array, so the macro keeps its 174.17 by 170.36 µm. Three drawing slips were met on the way (`signoff extract signoff/gistral_core.toml gistral_startup` and `signoff run signoff/gistral_core.toml --only drc` of 2026-12-26). The extraction command runs LVS and extraction but no DRC, so DRC of a draft needs the sign-off run's drc group. A cut device's gate bar level with the end of a pull-up row's bar needs about 0.5 µm of gap, because each bar carries its own NPC and NPC needs 0.27 µm, more than the 0.21 µm poly spacing. The planted fault's one-finger replica left the n-well too short for the pull-up rows and the PC detector, and the detector's gate line crossed a metal 2 stub of PG, so the well is sized from all three and PG and PC rise on metal 3 to their pins. The 200 µm resistor is twenty strips of 10 µm at 0.35 µm width, which extract as `sky130_fd_pr__res_high_po_0p35` with l 10 and match the schematic's single strip of l 200 in this kit's LVS, since series strips are merged.
+
+## Crossings report folder
+
+`make crossings` read its results from `build/signoff/gistral.sim.` followed by the bench names joined with `+`. With the brown-out and restart testbenches added the sign-off command shortened that folder's name, so the report step found no table (`make crossings` of 2026-12-26). The run now writes to `build/signoff/crossings` through `--out`, and the report reads from there.
