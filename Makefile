@@ -62,6 +62,7 @@ plots: extract
 # a row misses, since rows held at tt alone are judged at every crossing by signoff sim.
 crossings: layout
 	@mkdir -p build
+	@rm -rf build/signoff/crossings
 	-$(SIGNOFF) sim crossings/gistral.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 $(CROSSING_NETLIST) --out build/signoff/crossings 2>&1 | tee build/crossings.log
 	$(PYTHON) crossings/report.py build/signoff/crossings/spec crossings/gistral.toml doc/crossings.md $(if $(CROSSING_NETLIST),schematic,extracted)
 

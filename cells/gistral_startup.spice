@@ -130,12 +130,11 @@ xdga pgon pgon VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd
 xdgb enable enable VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * PC pull-down, 57 times the enable diode
-* Pulling PC low leaves every output at the current that PG sets, so this pull is made strong: it brings PC
-* from VDD to 0.2 V in about 6 us at ss, 1.6 V.
+* Pulling PC low leaves every output at the current that PG sets, so this pull can be strong.
 xpcpull PC enable VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * PG pull only once PC lets the cascodes conduct
-* Without it, a slow ramp at ss, 125 C pulled PG to 40 mV at a 0.9 V supply while PC was still high, and the
+* Without it, a slow ramp at ss, 125 C pulled PG to 40 mV as the supply passed 1 V, while PC was still high, and the
 * outputs surged to 12 times their final current once the supply gave the legs headroom.
 xpcdet lok PC VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlksink lok enable VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -88,7 +88,7 @@ The extended range, −40 to 125 C, is judged by `signoff run signoff/gistral_ex
 | ext_restart_peak | at most 4 | 2.48 (ff, −40 C) |
 | ext_model_agreement | at most 2% | 0.345% (ss, 125 C) |
 
-The crossings of the specification's ranges beyond the three corners (for example ss at 1.6 V, 70 C, resistors low), and the two ends of the extended range where the start-up is hardest, are run by `make crossings`, outside CI, and their figures are in `doc/crossings.md`. In its run of 2026-12-26 on the three extracted leaves every row that applies at every corner is met at all ten. The largest figures there are a t95 of 32.39 µs at power-up, 30.92 µs from PG and PC at VDD, 32.24 µs after a dip and 30.68 µs after a restart, all at sf, 1.6 V, 0 C, resistors high, and a peak of 2.74 times the level before a dip at ff, 1.98 V, −40 C, resistors high.
+The crossings of the specification's ranges beyond the three corners (for example ss at 1.6 V, 70 C, resistors low), and the two ends of the extended range where the start-up is hardest, are run by `make crossings`, outside CI, and their figures are in `doc/crossings.md`. In its run of 2026-12-26 on the three extracted leaves every row that applies at every corner is met at all ten. The largest figures there are a t95 of 32.39 µs at power-up, 30.92 µs from PG and PC at VDD, 32.24 µs after a dip and 30.68 µs after a restart, all at sf, 1.6 V, 0 C, resistors high, and a peak of 2.74 times the level before a dip at ff, 1.98 V, −40 C, resistors high. The same crossings with every leaf as a schematic (`make crossings CROSSING_NETLIST=--schematic`, same day) meet every row that runs there except one: the 1 ms ramp at ss, 1.6 V, 125 C, resistors low peaks at 14.1 times the final current, against 1.004 on the extracted leaves. PG winds down through MN2's leakage while PC still holds the cascodes off; the design notes give the cause and the fix that was not tried, and `signoff/pending` lists it.
 
 What is not met or not built yet is listed in `signoff/pending`, which CI prints.
 
@@ -195,7 +195,7 @@ The plan sets a budget for each figure, inside its limit. The figures are from t
 | loop gain peak | −3 dB | −9 dB | −9.46 dB |
 | extracted capacitance on PG, PC, NG, NC, RT | none stated | 0.3 pF a net | whole macro: PG 538 fF, PC 464 fF, NG with NG2 283 fF, NC 77 fF, RT 103 fF |
 
-PG and PC are over their 0.3 pF budget, and the start-up time at ss_cold is 0.4 µs over its budget. The capacitance figures are sums over the extracted netlist of the whole macro that `signoff run signoff/gistral_macro.toml` writes (`build/signoff/gistral_macro/netlists/gistral.spice`). The core alone holds PG 494 fF, PC 415 fF, NG 152 fF, NG2 123 fF, NC 44 fF and RT 101 fF (sums over `build/extracted/gistral_core.spice` from `make extract`), and casbias, the start-up (PG 9 fF, PC 14 fF, NG 19 fF with the gate of its NG device) and the top-level wiring add the rest. Of the core's 494 fF on PG, 412 fF couples to the sources and drains beside its own gate fingers (VDD and the six leg drains), which is the fringe of 2880 µm of gate width rather than wire, beside the 2160 µm² of gate area that PG drives. The capacitance budget was set for the start-up time. The start-up's PG pull is limited to 1.6 to 2.9 times the final leg current, so it bounds every peak but slews the extracted PG and PC more slowly than the schematic's (see Schematic against extracted), and t95 at ss_cold is 25.4 µs against a 25 µs budget and a 50 µs limit. Every peak, at power-up, after a dip and after a restart, stays under the budget of 3 at the three corners, the ten crossings and the extended corners (2.74 at most). The slowest start at the crossings, 32.39 µs at sf, 1.6 V, 0 C, resistors high, is over the 25 µs budget and under the 50 µs limit.
+PG and PC are over their 0.3 pF budget, and the start-up time at ss_cold is 0.4 µs over its budget. The capacitance figures are sums over the extracted netlist of the whole macro that `signoff run signoff/gistral_macro.toml` writes (`build/signoff/gistral_macro/netlists/gistral.spice`). The core alone holds PG 494 fF, PC 415 fF, NG 152 fF, NG2 123 fF, NC 44 fF and RT 101 fF (sums over `build/extracted/gistral_core.spice` from `make extract`), and casbias, the start-up (PG 9 fF, PC 14 fF, NG 19 fF with the gate of its NG device) and the top-level wiring add the rest. Of the core's 494 fF on PG, 412 fF couples to the sources and drains beside its own gate fingers (VDD and the six leg drains), which is the fringe of 2880 µm of gate width rather than wire, beside the 2160 µm² of gate area that PG drives. The capacitance budget was set for the start-up time. The start-up's PG pull is limited to 1.6 to 2.9 times the final leg current, so it bounds every peak but slews the extracted PG and PC more slowly than the schematic's (see Schematic against extracted), and t95 at ss_cold is 25.4 µs against a 25 µs budget and a 50 µs limit. Every peak, at power-up, after a dip and after a restart, stays under the budget of 3 on the extracted leaves at the three corners, the ten crossings and the extended corners (2.74 at most). The slowest start at the crossings, 32.39 µs at sf, 1.6 V, 0 C, resistors high, is over the 25 µs budget and under the 50 µs limit.
 
 ## Drawn macro
 

@@ -174,6 +174,7 @@ Each output trunk runs between two VDD shield tracks up to the right edge. Keep 
 Every row of the specification is met in the sign-off run at every corner, including both stretch rows (I·R/T within 2%, and noise under 0.1% of 250 nA), every row of the extended sign-off run is met at its four corners, and every row of the macro sign-off run is met except two stretch goals, the supply ripple at 100 kHz (0.97% against 0.5%) and at 1 MHz (4.8% against 2%), which gate nothing. The open items, which `signoff/pending` lists:
 
 - The sign-off command's check that a testbench uses each parameter does not read a brace expression with spaces, so the testbenches write none. This is a fault of the command, not of the macro.
+- With every leaf as a schematic, a 1 ms supply ramp at ss, 1.6 V, 125 C, resistors low gives a power-up peak of 14.1 times the final current, where the extracted layout gives 1.004. Treat a slow ramp above 70 C as untested margin until that case is fixed.
 - The sign-off runs no antenna rules. Each trim pin carries an n-diode, and every other pin reaches diffusion (the output cascodes' drains and the supply taps).
 
 The macro sources only. Sinking outputs, a second current range, a power-down with per-output enables and the repair of the abstract for a digital flow are not built. The start-up's restart input is kept for the power-down and tied inactive inside the macro.
