@@ -251,7 +251,7 @@ The third review measured the landed macro (core extracted, casbias and start-up
      - medium
      - The macro configuration runs only the rows that its wiring can move, and the rest stay on the leaf configuration.
      - ``.ci/run`` on a clean clone with an empty HOME.
-     - Green in 10 min 0 s on 8 cores (clean clone of commit bf7d1c7, empty HOME, CI=true, 2026-12-25), against 30 minutes: the three configurations end SIGNOFF PASS and the 116 pytest tests pass.
+     - Green in 15 min 15 s on 8 cores (clean clone of commit c7f7a72, empty HOME, CI=true, 2026-12-26), against 30 minutes, with the extended configuration added: the four configurations end SIGNOFF PASS and the 127 pytest tests pass.
    * - T15
      - The sink does not fit in the area that this step leaves.
      - medium
@@ -345,7 +345,7 @@ The fourth review ran the drawn macro as an integrator would, on scratch testben
      - medium
      - ``make sim`` draws the layouts first and prints the log with a reason when the run fails or prints no currents, and ``.ci/run`` runs it before ``make test``.
      - ``.ci/run`` on a clean clone.
-     - Printed the four output currents in the clean clone of the CI run given in the README.
+     - Printed the four output currents, 253.03 nA each, in the clean clone of commit c7f7a72 (CI run of 2026-12-26).
    * - U13
      - A short outage to 0 V with a 1 µs return peaked at 6.18 times the final current at tt.
      - high

@@ -266,7 +266,7 @@ The main commands:
 | `make crossings` | runs every bench once at the crossings of the specification's ranges and at the two hardest ends of the extended range, and writes `doc/crossings.md` (outside CI) |
 | `make picture` | draws `doc/gistral_core_layout.png` and `doc/gistral_layout.png` from the layouts |
 
-A whole run of `.ci/run` took 10 min 0 s of wall time on 8 cores, in a clean clone of commit bf7d1c7 with an empty HOME and CI=true on 2026-12-25, inside the 30 minutes allowed. Of that, `signoff run signoff/gistral.toml` spent 302 s on its rows and 139 s on its three planted faults, the leaf configuration under a minute and the macro configuration about two minutes, and the 116 pytest tests 8.9 s.
+A whole run of `.ci/run` took 15 min 15 s of wall time on 8 cores, in a clean clone of commit c7f7a72 with an empty HOME and CI=true on 2026-12-26, inside the 30 minutes allowed. `make sim` printed the four output currents (253.03 nA each). Of the rest, `signoff run signoff/gistral.toml` spent 371 s on its rows and 94 s on its three planted faults, `signoff run signoff/gistral_extended.toml` 334 s on its rows, the leaf configuration under a minute and the macro configuration about 1.5 minutes, and the 127 pytest tests 4.9 s.
 
 ## Files
 
