@@ -19,7 +19,7 @@ Gistral is a trimmed 250 nA bias-distribution hard macro for SKY130. A weak-inve
 
 `gistral_core` groups the reference core, the trim network and the mirror, which are matched to each other and drawn together. The cascode bias `gistral_casbias` and the start-up `gistral_startup` are drawn as leaves of their own, and `cells/gistral.spice` joins the three with instances only (see Drawn macro below). The gate of MN2 has its own net, NG2, which the top cell ties to NG, so that the core's positive loop can be opened at MN2 alone.
 
-The start-up leaves the core's zero-current state from any state: power-up, a supply dip, or PG and PC held at either rail. A replica leg, a twentieth of an output leg, feeds a small diode whose copies pull two nodes down against long PMOS pull-ups. While the replica is dark, `enable` pulls PC to VSS and the PG node pulls PG down through a pull whose source sits on a 200 µm res_high_po strip, so that its current follows the core's own PTAT-over-R current at 1.6 to 2.9 times the final leg current at every corner. The leg-B diode then clamps PG where its leg carries that pull, which bounds every output. A detector lets the PG pull act only once PC is low enough for the cascodes to conduct, the copies return through a device on NG so that the start-up lets go only once the core's NMOS side conducts, and the PG pull fades before PC's. A high level on the start-up's input HOLD clamps both nodes and cuts both pull-ups, for a power-down to restart the core through it later. The macro ties HOLD to VSS. The leaf holds 142 extracted devices (97 nfet and 25 pfet fingers, and 20 strips of the resistor), and it draws about 0.12 µA at tt.
+The start-up leaves the core's zero-current state from any state: power-up, a supply dip, or PG and PC held at either rail. A replica leg, a twentieth of an output leg, feeds a small diode whose copies pull two nodes down against long PMOS pull-ups. While the replica is dark, `enable` pulls PC to VSS and the PG node pulls PG down through a pull whose source sits on a 200 µm res_high_po strip, so that its current follows the core's own PTAT-over-R current at 1.6 to 2.9 times the final leg current at every corner (DC runs of the schematic start-up alone, design notes). The leg-B diode then clamps PG where its leg carries that pull, which bounds every output. A detector lets the PG pull act only once PC is low enough for the cascodes to conduct, the copies return through a device on NG so that the start-up lets go only once the core's NMOS side conducts, and the PG pull fades before PC's. A high level on the start-up's input HOLD clamps both nodes and cuts both pull-ups, for a power-down to restart the core through it later. The macro ties HOLD to VSS. The leaf holds 142 extracted devices (97 nfet and 25 pfet fingers, and 20 strips of the resistor, `make extract` of 2026-12-26), and its two pull-ups raised the quiescent current at tt from 0.699 to 0.816 µA (sign-off runs of 2026-12-25 and 2026-12-26).
 
 | Port | Direction | Description |
 |---|---|---|
