@@ -309,7 +309,7 @@ The fourth review ran the drawn macro as an integrator would, on scratch testben
      - medium
      - The start-up is rebuilt around current-limited pulls (design notes, "Start-up: restarts that the first start-up did not bound" and the entries after it). Its PG pull follows the core's own PTAT-over-R current, 1.6 to 2.9 times the final leg current at every corner, so every peak is bounded whatever the range, and it lets go only once the replica and the core's NMOS side both conduct.
      - Rows startup_overshoot, startup_from_high_peak, brownout_peak and restart_peak; ``ext_*`` start-up rows; ``make crossings``; range-1 start-up rows come with the second current range.
-     - Power-up peak at most 1.78 (ss_cold) and 2.44 over the extended corners; the largest peak of any restart 2.10 (tt, brown-out) and 2.74 over the extended corners. At the ten crossings of ``make crossings`` (2026-12-26, extracted leaves) the largest peak is 2.74 and the slowest t95 32.39 µs (sf, 1.6 V, 0 C, resistors high). With every leaf as a schematic the 1 ms ramp at ss, 1.6 V, 125 C, resistors low peaks at 14.1, which the extracted leaves do not show (1.004); that case is open in ``signoff/pending``.
+     - Power-up peak at most 1.78 (ss_cold) and 2.44 over the extended corners; the largest peak of any restart 2.10 (tt, brown-out) and 2.74 over the extended corners. At the ten crossings of ``make crossings`` (2026-12-26, extracted leaves) the largest peak is 2.74 and the slowest t95 32.39 µs (sf, 1.6 V, 0 C, resistors high). With every leaf as a schematic the 1 ms ramp at 125 C, resistors low peaks at 14.1 (ss, 1.6 V) and 13.8 (ff, 1.98 V), which the extracted leaves do not show (1.004 at both); that case is open in ``signoff/pending``.
    * - U7
      - The macro's supplies are only on met3, which the platform's macro power grid (met4 to met5) never reaches.
      - high

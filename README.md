@@ -68,7 +68,7 @@ The project adds rows of its own, all met in the same run.
 | restart_peak | largest single output after that fall over its final current | at most 4 | 1.74 (ss_cold) |
 | trim_constants | largest change of a fitted model constant from the committed `python/gistral/constants.py` | at most 0.01% | 0.0004% (ss_cold) |
 
-The brown-out peaks are mostly the outputs' own capacitance to VDD during the 1 µs return, not the start-up: the return alone carries 1.6 to 2.0 times the mean, as the power-up ramp does. The brown-out shift reads 0.000% because `meas` keeps about seven digits.
+Part of each brown-out peak is the outputs' own capacitance to VDD during the 1 µs return, as at power-up, rather than the start-up: in the runs of the brown-out plot (extracted leaves, tt, `make plots` of 2026-12-26) the dip to 0 V peaks at 1.85 times the mean within the return edge itself, while the dip to 0.6 V peaks at 1.30 times 11 µs after it, as the core restarts. The brown-out shift reads 0.000% because `meas` keeps about seven digits.
 
 The extended range, −40 to 125 C, is judged by `signoff run signoff/gistral_extended.toml` on the same extracted leaves at four corners of its own: ss at 1.6 V and ff at 1.98 V, each at −40 C with resistors high and at 125 C with resistors low. Its run of 2026-12-26 (the same tree) met every row.
 
@@ -88,7 +88,7 @@ The extended range, −40 to 125 C, is judged by `signoff run signoff/gistral_ex
 | ext_restart_peak | at most 4 | 2.48 (ff, −40 C) |
 | ext_model_agreement | at most 2% | 0.345% (ss, 125 C) |
 
-The crossings of the specification's ranges beyond the three corners (for example ss at 1.6 V, 70 C, resistors low), and the two ends of the extended range where the start-up is hardest, are run by `make crossings`, outside CI, and their figures are in `doc/crossings.md`. In its run of 2026-12-26 on the three extracted leaves every row that applies at every corner is met at all ten. The largest figures there are a t95 of 32.39 µs at power-up, 30.92 µs from PG and PC at VDD, 32.24 µs after a dip and 30.68 µs after a restart, all at sf, 1.6 V, 0 C, resistors high, and a peak of 2.74 times the level before a dip at ff, 1.98 V, −40 C, resistors high. The same crossings with every leaf as a schematic (`make crossings CROSSING_NETLIST=--schematic`, same day) meet every row that runs there except one: the 1 ms ramp at ss, 1.6 V, 125 C, resistors low peaks at 14.1 times the final current, against 1.004 on the extracted leaves. PG winds down through MN2's leakage while PC still holds the cascodes off; the design notes give the cause and the fix that was not tried, and `signoff/pending` lists it.
+The crossings of the specification's ranges beyond the three corners (for example ss at 1.6 V, 70 C, resistors low), and the two ends of the extended range where the start-up is hardest, are run by `make crossings`, outside CI, and their figures are in `doc/crossings.md`. In its run of 2026-12-26 on the three extracted leaves every row that applies at every corner is met at all ten. The largest figures there are a t95 of 32.39 µs at power-up, 30.92 µs from PG and PC at VDD, 32.24 µs after a dip and 30.68 µs after a restart, all at sf, 1.6 V, 0 C, resistors high, and a peak of 2.74 times the level before a dip at ff, 1.98 V, −40 C, resistors high. The same crossings with every leaf as a schematic (`make crossings CROSSING_NETLIST=--schematic`, same day) meet every row that runs there except one: the 1 ms ramp at ss, 1.6 V, 125 C, resistors low peaks at 14.1 times the final current, against 1.004 on the extracted leaves (13.8 against 1.004 at ff, 1.98 V, 125 C in the extended configuration's schematic run). PG winds down through MN2's leakage while PC still holds the cascodes off; the design notes give the cause and the fix that was not tried, and `signoff/pending` lists it.
 
 What is not met or not built yet is listed in `signoff/pending`, which CI prints.
 
@@ -127,6 +127,29 @@ The schematic figures of the function, start-up, brown-out, restart and model ro
 - startup, startup_from_high and restart: all three wait on the same phase, in which the PG pull, limited to 1.6 to 2.9 times the final leg current, brings PG down from VDD before any leg conducts. The extracted core holds about 0.5 pF more on PG and PC than the schematic (see Budgets), which the limited pulls take longer to move. Scratch decks with the core and casbias extracted and the start-up still a schematic gave 24.82 µs for startup and 22.13 µs for startup_from_high at ss_cold, so the core's extraction accounts for most of each move and the start-up's own layout for the last 0.5 to 0.9 µs. The restart testbench was not run that way.
 - model_agreement: each run fits the model afresh at its corner, and K_eff's temperature term, fitted at −40 and 125 C, is read at 70 C at ff_hot, where its fit on the two netlists differs. Both stay far inside 2%. No run separated the terms.
 - trim_constants: the committed constants are fitted on the extracted leaves, so the schematic is held against another netlist's fit. K_eff's temperature coefficients describe a residual of about 2% over the extended range, and they differ by 38 to 63% between the netlists (at ss_cold b is −289 against −464 ppm/K and c 6.77 against 4.15 ppm/K²); the supply slope s differs by about 7%, as before. The row guards the netlist that sign-off simulates, which is the extracted one.
+The extended configuration's rows, on the schematic from `signoff sim signoff/gistral_extended.toml function tracking compliance startup startup_states brownout restart model --schematic` of 2026-12-26 and extracted from its sign-off run of the same day. The supply testbench probes extracted names, so ext_supply has no schematic figure.
+
+| Row | Schematic | Extracted | Moved | A tenth of the margin |
+|---|---|---|---|---|
+| ext_function | 176.17 nA | 176.21 nA | +0.04 nA | 2.6 nA |
+| ext_tracking | 2.57% (ff, −40 C) | 1.53% (ss, 125 C) | −1.04% | 0.24% |
+| ext_compliance | 0.067% | 0.076% | +0.009% | 0.093% |
+| ext_quiescent | 1.213 µA | 1.203 µA | −0.010 µA | 0.079 µA |
+| ext_startup | 24.00 µs | 28.35 µs | +4.35 µs | 2.6 µs |
+| ext_startup_peak | 14.15 (misses) | 2.44 | −11.71 | none, the schematic misses |
+| ext_startup_from_high_peak | 2.16 | 2.18 | +0.02 | 0.18 |
+| ext_brownout_recovery | 27.34 µs | 29.13 µs | +1.79 µs | 2.3 µs |
+| ext_brownout_peak | 2.73 | 2.74 | +0.01 | 0.13 |
+| ext_restart | 18.57 µs | 26.06 µs | +7.49 µs | 3.1 µs |
+| ext_restart_peak | 2.67 | 2.48 | −0.19 | 0.13 |
+| ext_model_agreement | 0.672% | 0.345% | −0.327% | 0.13% |
+
+- ext_tracking: at ff, 1.98 V, −40 C, resistors high the schematic core and casbias carry 281.4 nA at 125 C against 276.5 nA extracted, 1.8% more, while the two agree within 0.02% at −40 and 27 C. The extracted deck rerun with the start-up replaced by its schematic gave 276.5 nA again, so the move comes from the core's and casbias's netlists at 125 C, not from the start-up. No run separated it further.
+- ext_startup_peak: with every leaf a schematic, the 1 ms ramp at 125 C winds PG down before the start-up acts and peaks at 14.15 (ss, 1.6 V) and 13.80 (ff, 1.98 V) times the final current. The extracted leaves give 1.0045 and 1.0040 there. This case is open in `signoff/pending` (design notes, "Start-up: PG wound down on a slow ramp at 125 C, schematic leaves only").
+- ext_startup and ext_restart: the same limited PG pull as in startup and restart above, against the extracted core's larger PG and PC capacitance.
+- ext_restart_peak: lower on the extracted leaves at ff, 1.98 V, −40 C, where PG is also slewed more slowly. No run separated the causes.
+- ext_model_agreement: as for model_agreement above, K_eff's temperature term is fitted afresh on each netlist, and the worst case is at 125 C on both.
+
 - trimmed_mean_mismatch: the extracted core of commit 86c3e57 held 402 device instances against 40 in the schematic, so the same fixed seeds draw mismatch for other devices, and the samples are other parts. Every trimmed mismatch sample stays within 1% of 250 nA, on either netlist.
 
 ## Model and trim routine
@@ -195,7 +218,7 @@ The plan sets a budget for each figure, inside its limit. The figures are from t
 | loop gain peak | −3 dB | −9 dB | −9.46 dB |
 | extracted capacitance on PG, PC, NG, NC, RT | none stated | 0.3 pF a net | whole macro: PG 538 fF, PC 464 fF, NG with NG2 283 fF, NC 77 fF, RT 103 fF |
 
-PG and PC are over their 0.3 pF budget, and the start-up time at ss_cold is 0.4 µs over its budget. The capacitance figures are sums over the extracted netlist of the whole macro that `signoff run signoff/gistral_macro.toml` writes (`build/signoff/gistral_macro/netlists/gistral.spice`). The core alone holds PG 494 fF, PC 415 fF, NG 152 fF, NG2 123 fF, NC 44 fF and RT 101 fF (sums over `build/extracted/gistral_core.spice` from `make extract`), and casbias, the start-up (PG 9 fF, PC 14 fF, NG 19 fF with the gate of its NG device) and the top-level wiring add the rest. Of the core's 494 fF on PG, 412 fF couples to the sources and drains beside its own gate fingers (VDD and the six leg drains), which is the fringe of 2880 µm of gate width rather than wire, beside the 2160 µm² of gate area that PG drives. The capacitance budget was set for the start-up time. The start-up's PG pull is limited to 1.6 to 2.9 times the final leg current, so it bounds every peak but slews the extracted PG and PC more slowly than the schematic's (see Schematic against extracted), and t95 at ss_cold is 25.4 µs against a 25 µs budget and a 50 µs limit. Every peak, at power-up, after a dip and after a restart, stays under the budget of 3 on the extracted leaves at the three corners, the ten crossings and the extended corners (2.74 at most). The slowest start at the crossings, 32.39 µs at sf, 1.6 V, 0 C, resistors high, is over the 25 µs budget and under the 50 µs limit.
+PG and PC are over their 0.3 pF budget, and the start-up time at ss_cold is 0.4 µs over its budget. The capacitance figures are sums over the extracted netlist of the whole macro that `signoff run signoff/gistral_macro.toml` writes (`build/signoff/gistral_macro/netlists/gistral.spice`). The core alone holds PG 494 fF, PC 415 fF, NG 152 fF, NG2 123 fF, NC 44 fF and RT 101 fF (sums over `build/extracted/gistral_core.spice` from `make extract`), and casbias, the start-up (PG 9 fF, PC 14 fF, NG 19 fF with the gate of its NG device, sums over `build/extracted/gistral_startup.spice` from `make extract` of 2026-12-26) and the top-level wiring add the rest. Of the core's 494 fF on PG, 412 fF couples to the sources and drains beside its own gate fingers (VDD and the six leg drains), which is the fringe of 2880 µm of gate width rather than wire, beside the 2160 µm² of gate area that PG drives. The capacitance budget was set for the start-up time. The start-up's PG pull is limited to 1.6 to 2.9 times the final leg current, so it bounds every peak but slews the extracted PG and PC more slowly than the schematic's (see Schematic against extracted), and t95 at ss_cold is 25.4 µs against a 25 µs budget and a 50 µs limit. Every peak, at power-up, after a dip and after a restart, stays under the budget of 3 on the extracted leaves at the three corners, the ten crossings and the extended corners (2.74 at most). The slowest start at the crossings, 32.39 µs at sf, 1.6 V, 0 C, resistors high, is over the 25 µs budget and under the 50 µs limit.
 
 ## Drawn macro
 

@@ -27,7 +27,7 @@ With a 1 µs ramp each output first carries a surge while the supply rises, capa
 
 ### Restarts
 
-The macro restarts by itself from a supply dip. After a dip from VDD to 0, 0.6, 1.0 or 1.3 V, held for 10 µs or 300 µs, with 1 µs edges, the output mean is back within 5% of its level before the dip within 26.2 µs of the supply's return (sign-off run, ss_cold, dip to 0 V for 300 µs) and within 29.1 µs from −40 to 125 C (extended sign-off run). The largest single output reaches 2.10 times its level before the dip (tt, dip to 1.0 V) and 2.74 times from −40 to 125 C (ff, 1.98 V, −40 C), mostly the capacitive surge of the 1 µs return, and the settled level is the same as before the dip to the testbench's resolution of about 10⁻⁴ %. A dip to 1.0 or 1.3 V recovers within 3.6 µs (4.8 µs from −40 to 125 C), since the core keeps running through it.
+The macro restarts by itself from a supply dip. After a dip from VDD to 0, 0.6, 1.0 or 1.3 V, held for 10 µs or 300 µs, with 1 µs edges, the output mean is back within 5% of its level before the dip within 26.2 µs of the supply's return (sign-off run, ss_cold, dip to 0 V for 300 µs) and within 29.1 µs from −40 to 125 C (extended sign-off run). The largest single output reaches 2.10 times its level before the dip (tt, dip to 1.0 V) and 2.74 times from −40 to 125 C (ff, 1.98 V, −40 C), partly the capacitive surge of the 1 µs return (the dip to 0 V peaks within the return edge at tt, plots), and the settled level is the same as before the dip to the testbench's resolution of about 10⁻⁴ %. A dip to 1.0 or 1.3 V recovers within 3.6 µs (4.8 µs from −40 to 125 C), since the core keeps running through it.
 
 ![Outputs through a supply dip](plot_brownout.png)
 
@@ -174,7 +174,7 @@ Each output trunk runs between two VDD shield tracks up to the right edge. Keep 
 Every row of the specification is met in the sign-off run at every corner, including both stretch rows (I·R/T within 2%, and noise under 0.1% of 250 nA), every row of the extended sign-off run is met at its four corners, and every row of the macro sign-off run is met except two stretch goals, the supply ripple at 100 kHz (0.97% against 0.5%) and at 1 MHz (4.8% against 2%), which gate nothing. The open items, which `signoff/pending` lists:
 
 - The sign-off command's check that a testbench uses each parameter does not read a brace expression with spaces, so the testbenches write none. This is a fault of the command, not of the macro.
-- With every leaf as a schematic, a 1 ms supply ramp at ss, 1.6 V, 125 C, resistors low gives a power-up peak of 14.1 times the final current, where the extracted layout gives 1.004. Treat a slow ramp above 70 C as untested margin until that case is fixed.
+- With every leaf as a schematic, a 1 ms supply ramp at ss, 1.6 V, 125 C, resistors low gives a power-up peak of 14.1 times the final current, and at ff, 1.98 V, 125 C 13.8 times, where the extracted layout gives 1.004 at both. Treat a slow ramp above 70 C as untested margin until that case is fixed.
 - The sign-off runs no antenna rules. Each trim pin carries an n-diode, and every other pin reaches diffusion (the output cascodes' drains and the supply taps).
 
 The macro sources only. Sinking outputs, a second current range, a power-down with per-output enables and the repair of the abstract for a digital flow are not built. The start-up's restart input is kept for the power-down and tied inactive inside the macro.

@@ -189,4 +189,4 @@ The start-up leaf is now 93.70 by 33.52 µm and still fits its slot above the tr
 
 ## Start-up: PG wound down on a slow ramp at 125 C, schematic leaves only
 
-`make crossings CROSSING_NETLIST=--schematic` of 2026-12-26 gives a power-up peak of 14.1 times the final current with the 1 ms ramp at ss, 1.6 V, 125 C, resistors low, where the extracted leaves give 1.004 at the same crossing and 1.0045 at the extended configuration's ss_hot_ext. An ngspice rerun of the deck that signoff wrote shows the cause. While the supply is still under about 1.1 V, PC sits within 0.1 V of VDD and holds every cascode off, so the leg-B diode cannot hold PG up. MN2's leakage at 125 C, with NG near 0.12 V and NC pulled to VDD by casbias's PG-driven branch, then winds PG down to about 50 mV, and when the start-up finally pulls PC down every leg conducts at once. On the extracted leaves, through the same ramp, PG stays near 0.55 V and NC near 0.4 V (scratch deck with the extracted core and casbias), so the state does not form there. No row misses, since the rows judge the extracted leaves, but the margin depends on parasitics. The lever is a small uncascoded PMOS diode from VDD to PG (about a fiftieth of a unit, W 10 µm, L 0.75 µm), which keeps PG within a threshold of VDD whenever the cascodes are starved, at the cost of a ratio error of about 1% that the trim removes. It needs the start-up's layout and every run again, and was not tried here. `signoff/pending` lists it.
+`make crossings CROSSING_NETLIST=--schematic` of 2026-12-26 gives a power-up peak of 14.1 times the final current with the 1 ms ramp at ss, 1.6 V, 125 C, resistors low, where the extracted leaves give 1.004 at the same crossing and 1.0045 at the extended configuration's ss_hot_ext. The extended configuration's schematic run gives 13.8 times at ff, 1.98 V, 125 C, resistors low, where the extracted leaves give 1.004. An ngspice rerun of the deck that signoff wrote shows the cause. While the supply is still under about 1.1 V, PC sits within 0.1 V of VDD and holds every cascode off, so the leg-B diode cannot hold PG up. MN2's leakage at 125 C, with NG near 0.12 V and NC pulled to VDD by casbias's PG-driven branch, then winds PG down to about 50 mV, and when the start-up finally pulls PC down every leg conducts at once. On the extracted leaves, through the same ramp, PG stays near 0.55 V and NC near 0.4 V (scratch deck with the extracted core and casbias), so the state does not form there. No row misses, since the rows judge the extracted leaves, but the margin depends on parasitics. The lever is a small uncascoded PMOS diode from VDD to PG (about a fiftieth of a unit, W 10 µm, L 0.75 µm), which keeps PG within a threshold of VDD whenever the cascodes are starved, at the cost of a ratio error of about 1% that the trim removes. It needs the start-up's layout and every run again, and was not tried here. `signoff/pending` lists it.
