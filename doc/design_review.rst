@@ -207,9 +207,9 @@ The third review measured the landed macro (core extracted, casbias and start-up
    * - T7
      - Undriven trim pins and a code change while running were not described.
      - low
-     - The datasheet states both: undriven pins settle at code 0 (203.5 nA at tt), and a change from 15 to 16 while running dips one output by up to 4.0% for about 20 ns and settles within 0.5% in 2.7 to 4.6 µs.
-     - The third review's own runs of each case, which the datasheet cites.
-     - Stated in the datasheet's Pins section. These figures were not rerun on the drawn macro.
+     - The datasheet states both: undriven pins settle at code 0 (203.5 nA at tt), and a change of code while running disturbs the outputs for several microseconds, so the code is set before the outputs are in use.
+     - The third review's own run of undriven pins. No testbench of the project runs a change of code.
+     - Stated in the datasheet's Pins section. The third review's code-step figures failed on the whole extracted macro, where the outputs overshoot the new level and settle after more than 4.6 µs at tt and ss_cold, and are withdrawn.
    * - T8
      - The documents gave 441 extracted devices where the core held 402.
      - low
