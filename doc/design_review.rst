@@ -209,7 +209,7 @@ The third review measured the landed macro (core extracted, casbias and start-up
      - low
      - The datasheet states both: undriven pins settle at code 0 (203.5 nA at tt), and a change of code while running disturbs the outputs for several microseconds, so the code is set before the outputs are in use.
      - The third review's own run of undriven pins. No testbench of the project runs a change of code.
-     - Stated in the datasheet's Pins section. The third review's code-step figures failed on the whole extracted macro, where the outputs overshoot the new level and settle after more than 4.6 µs at tt and ss_cold, and are withdrawn.
+     - Stated in the datasheet's Pins section. The third review's code-step figures are withdrawn: in an extracted run of the whole macro with buffer-driven trim pins, the outputs overshoot the new level and settle after more than 4.6 µs at tt and ss_cold.
    * - T8
      - The documents gave 441 extracted devices where the core held 402.
      - low

@@ -162,7 +162,7 @@ The others:
 | `make crossings` | runs every bench once at the crossings of the specification's ranges and at the two hardest ends of the extended range, and writes `doc/crossings.md` (outside CI) |
 | `make picture` | draws `doc/gistral_core_layout.png` and `doc/gistral_layout.png` from the layouts |
 
-CI runs `.ci/run`, which installs what it uses and calls `make sim` and then `make test`, and must finish within 30 minutes. A whole run took 64 min 50 s of wall time on 8 cores, in a clean clone of commit 9775aac with an empty HOME and CI=true on 2026-12-26, which is over that bound (`signoff/pending`, ci_time). `make sim` printed 253.03 nA for each output and 253.22 nA for each sink. Of the rest, `signoff run signoff/gistral.toml` spent 1596 s on its rows and 237 s on its four planted faults, `signoff run signoff/gistral_extended.toml` 1677 s on its rows, the integration configuration 80 s on its rows (57 s for the flow), the macro configuration 157 s and the leaf configuration 27 s on theirs, and the 152 pytest tests 9.3 s. The same circuits ran through CI in 26 min 29 s in the clean clone of commit 916b85b, with 643 s on the rows of `signoff/gistral.toml`, and every testbench run now takes about 2.5 times as long on this machine: the CI run of commit a3e42d7 on the same day, whose circuits are those of 916b85b, took the same time for each run of the start-up, function and compliance testbenches as the run of 9775aac.
+CI runs `.ci/run`, which installs what it uses and calls `make sim` and then `make test`, and must finish within 30 minutes. A whole run took 64 min 50 s of wall time on 8 cores, in a clean clone of commit 9775aac with an empty HOME and CI=true on 2026-12-26, which is over that bound (`signoff/pending`, ci_time). The later clean-clone run of commit 75db6f5, the same circuits on the same day, took 45 min 37 s, still over it. `make sim` printed 253.03 nA for each output and 253.22 nA for each sink. Of the rest, `signoff run signoff/gistral.toml` spent 1596 s on its rows and 237 s on its four planted faults, `signoff run signoff/gistral_extended.toml` 1677 s on its rows, the integration configuration 80 s on its rows (57 s for the flow), the macro configuration 157 s and the leaf configuration 27 s on theirs, and the 152 pytest tests 9.3 s. The same circuits ran through CI in 26 min 29 s in the clean clone of commit 916b85b, with 643 s on the rows of `signoff/gistral.toml`, and every testbench run now takes about 2.5 times as long on this machine: the CI run of commit a3e42d7 on the same day, whose circuits are those of 916b85b, took the same time for each run of the start-up, function and compliance testbenches as the run of 9775aac.
 
 ## Files
 

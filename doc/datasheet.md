@@ -16,7 +16,7 @@ Every figure below names its source. "Sign-off run" is `signoff run signoff/gist
 
 Drive the trim pins from a register or a fuse bank in the VDD domain. They are gate inputs with no pull of their own, and each carries an n-diode to VSS against antenna charge. Code 16 (TRIM4 high, the rest low) is the default, and a higher code gives more current. Every testbench set the code from power-up, with the high pins rising with the supply.
 
-Pins left undriven settle at code 0, which gives 203.5 nA at tt, 19.6% under the target, so drive them. A change of code while the macro runs disturbs the outputs for several microseconds. The third review's figures for a step from code 15 to 16 (a dip of 4.0% for about 20 ns, settling within 0.5% in 2.7 to 4.6 µs; Design review, third review, finding T7) fail on the drawn macro, where the outputs overshoot the new level and take longer than 4.6 µs to settle at tt and ss_cold. No testbench of the project runs a change of code. Set the code before the outputs are in use.
+Pins left undriven settle at code 0, which gives 203.5 nA at tt, 19.6% under the target, so drive them. A change of code while the macro runs disturbs the outputs for several microseconds. The third review's figures for a step from code 15 to 16 (a dip of 4.0% for about 20 ns, settling within 0.5% in 2.7 to 4.6 µs; Design review, third review, finding T7) fail on the drawn macro: in an extracted run of the whole macro with the trim pins driven by buffers in the VDD domain, the outputs overshoot the new level and take longer than 4.6 µs to settle at tt and ss_cold. That run is not one of the project's testbenches, and none of them runs a change of code. Set the code before the outputs are in use.
 
 Every output was simulated into the next stage that the macro is meant for, an nfet_01v8 diode of W = L = 2 µm with 1 pF, which sits near 0.57 V at 250 nA. Moving an output node anywhere from 0 V to VDD − 0.4 V changes its current by at most 0.051% at the three corners (sign-off run, ff_hot), 0.061% at the crossings of the specified ranges (extracted crossings run of 2026-12-26, ff, 1.98 V, 0 C, resistors high) and 0.076% from −40 to 125 C (extended sign-off run, ff, 1.98 V, −40 C). Every sink was simulated out of the next stage that it is meant for, a pfet_01v8 diode of W = L = 2 µm from VDD with 1 pF, and moving a sink's node anywhere from 0.4 V to VDD changes its current by at most 0.31% at the three corners (sign-off run, ff_hot), 0.45% at the crossings of the specified ranges (extracted crossings run of 2026-12-26, ff, 1.98 V, 0 C, resistors high) and 0.57% from −40 to 125 C (extended sign-off run, ff, 1.98 V, −40 C). The range is specified from 0.4 V, and the sink holds its current somewhat lower still, 252.87 nA at 0.26 V and 250.00 nA at 0.13 V at tt, before it falls to zero at 0 V (plots, plot below). Tie an unused sourcing output to VSS and an unused sink to VDD, where each still carries its current. A floating output was not simulated.
 
